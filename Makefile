@@ -1,0 +1,51 @@
+CONFIG := signoff/bolanes.toml
+CELLS := sdmlp_and2_1 sdmlp_xor2_1
+CORNERS := tt ss
+
+.PHONY: all schematic layout build-views extract benches views check clean
+
+all: benches
+	@echo
+	@echo "layouts              build/gds/CELL.gds"
+	@echo "abstracts            build/lef/CELL.lef"
+	@echo "Liberty and Verilog  build/lib, build/verilog"
+	@echo "extracted netlists   build/extracted/CELL.spice"
+	@echo "bench tables         build/sim/CELL-CORNER/spec/table.md and values.csv"
+
+schematic:
+	python3 -m bolanes.schematic
+
+layout: schematic
+	python3 -m bolanes.generate --out build
+
+build-views: layout
+	python3 -m bolanes.views --lef build/lef --out build
+
+extract: layout
+	signoff extract $(CONFIG)
+
+# Each bench and corner gets its own folder, because signoff empties its output folder
+# before every run. All of them run before the target fails, so one miss hides no figure.
+benches: build-views extract
+	@status=0; \
+	for cell in $(CELLS); do \
+		for corner in $(CORNERS); do \
+			echo "signoff sim $(CONFIG) $$cell --corner $$corner --out build/sim/$$cell-$$corner"; \
+			signoff sim $(CONFIG) $$cell --corner $$corner --out build/sim/$$cell-$$corner || status=1; \
+		done; \
+	done; \
+	exit $$status
+
+views: build-views
+	mkdir -p lef lib verilog
+	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
+
+check: build-views
+	python3 -m pytest -q tests
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build .pytest_cache
+	find . -name __pycache__ -type d -prune -exec rm -rf {} +

@@ -1,0 +1,137 @@
+"""A row cell: shapes with their nets, rails and taps, pins, GDS and LEF."""
+
+import pathlib
+from dataclasses import dataclass, field
+
+import gdstk
+
+from . import tech
+
+
+class LayoutError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Rect:
+    layer: str
+    x0: int
+    y0: int
+    x1: int
+    y1: int
+    net: str = None
+
+    def __post_init__(self):
+        if self.x0 >= self.x1 or self.y0 >= self.y1:
+            raise LayoutError(f"empty {self.layer} rectangle ({self.x0}, {self.y0}, {self.x1}, {self.y1}) on net {self.net}")
+        for value in (self.x0, self.y0, self.x1, self.y1):
+            if value % tech.GRID:
+                raise LayoutError(f"{self.layer} rectangle ({self.x0}, {self.y0}, {self.x1}, {self.y1}) is off the {tech.GRID} nm grid")
+
+
+@dataclass
+class Cell:
+    name: str
+    width: int
+    height: int = tech.ROW_HEIGHT
+    rects: list = field(default_factory=list)
+    labels: list = field(default_factory=list)
+    pins: dict = field(default_factory=dict)
+
+    def add(self, layer, x0, y0, x1, y1, net=None):
+        rect = Rect(layer, x0, y0, x1, y1, net)
+        self.rects.append(rect)
+        return rect
+
+    def shapes(self, layer, net=None):
+        return [rect for rect in self.rects if rect.layer == layer and (net is None or rect.net == net)]
+
+    def pin(self, net, direction, use="SIGNAL"):
+        self.pins[net] = (direction, use)
+
+    # rails and tap strips
+    def rails(self):
+        width, height = self.width, self.height
+        self.add("Metal1", 0, -tech.RAIL_HALF, width, tech.RAIL_HALF, "VSS")
+        self.add("Metal1", 0, height - tech.RAIL_HALF, width, height + tech.RAIL_HALF, "VDD")
+        self.add("Activ", 0, -tech.TAP_HALF, width, tech.TAP_HALF, "VSS")
+        self.add("pSD", -tech.EDGE_PSD, -tech.TAP_PSD_HALF, width + tech.EDGE_PSD, tech.TAP_PSD_HALF)
+        self.add("Activ", 0, height - tech.TAP_HALF, width, height + tech.TAP_HALF, "VDD")
+        self._tap_contacts(0, width, 0, "VSS")
+        self._tap_contacts(0, width, height, "VDD")
+        self.add("prBoundary", 0, 0, width, height)
+        self.pin("VDD", "INOUT", "POWER")
+        self.pin("VSS", "INOUT", "GROUND")
+        self.labels.append(("VSS", width // 2, 0))
+        self.labels.append(("VDD", width // 2, height))
+
+    def _tap_contacts(self, x0, x1, y, net):
+        size, pitch = tech.rule("Cnt.a"), tech.SITE_WIDTH
+        for site in range(self.width // pitch):
+            centre = site * pitch + pitch // 2
+            if centre - size // 2 - tech.rule("Cnt.c") >= x0 and centre + size // 2 + tech.rule("Cnt.c") <= x1:
+                self.add("Cont", centre - size // 2, y - size // 2, centre + size // 2, y + size // 2, net)
+
+    def label(self, net, x, y):
+        self.labels.append((net, x, y))
+
+    # output
+    def gds(self, path):
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        top = library.new_cell(self.name)
+        for rect in self.rects:
+            layer, datatype = tech.LAYERS[rect.layer]
+            top.add(gdstk.rectangle((rect.x0 / 1000, rect.y0 / 1000), (rect.x1 / 1000, rect.y1 / 1000), layer=layer, datatype=datatype))
+        text_layer, text_type = tech.LAYERS["Metal1.text"]
+        pin_layer, pin_type = tech.LAYERS["Metal1.pin"]
+        for net, x, y in self.labels:
+            top.add(gdstk.Label(net, (x / 1000, y / 1000), layer=text_layer, texttype=text_type))
+        for net in self.pins:
+            for rect in self.pin_shapes(net):
+                top.add(gdstk.rectangle((rect.x0 / 1000, rect.y0 / 1000), (rect.x1 / 1000, rect.y1 / 1000), layer=pin_layer, datatype=pin_type))
+        path = pathlib.Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        library.write_gds(str(path))
+
+    def pin_shapes(self, net):
+        shapes = self.shapes("Metal1", net)
+        if not shapes:
+            raise LayoutError(f"{self.name}: pin {net} has no Metal1")
+        return shapes
+
+    def lef(self, path):
+        um = lambda value: f"{value / 1000:.3f}".rstrip("0").rstrip(".") if value % 1000 else str(value // 1000)
+        rect = lambda r: f"        RECT {um(r.x0)} {um(r.y0)} {um(r.x1)} {um(r.y1)} ;"
+        lines = [
+            "VERSION 5.8 ;",
+            'BUSBITCHARS "[]" ;',
+            'DIVIDERCHAR "/" ;',
+            "",
+            f"MACRO {self.name}",
+            "  CLASS CORE ;",
+            "  ORIGIN 0 0 ;",
+            f"  FOREIGN {self.name} 0 0 ;",
+            f"  SIZE {um(self.width)} BY {um(self.height)} ;",
+            "  SYMMETRY X Y ;",
+            "  SITE CoreSite ;",
+        ]
+        for net, (direction, use) in self.pins.items():
+            lines += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+            if use in ("POWER", "GROUND"):
+                lines.append("    SHAPE ABUTMENT ;")
+            lines += ["    PORT", "      LAYER Metal1 ;"]
+            lines += [rect(r) for r in self.pin_shapes(net)]
+            lines += ["    END", f"  END {net}"]
+        obstructions = {"Metal1": [r for r in self.shapes("Metal1") if r.net not in self.pins],
+                        "Metal2": self.shapes("Metal2")}
+        if any(obstructions.values()):
+            lines.append("  OBS")
+            for layer, shapes in obstructions.items():
+                if shapes:
+                    lines.append(f"      LAYER {layer} ;")
+                    lines += [rect(r) for r in shapes]
+            lines.append("  END")
+        lines += [f"END {self.name}", "", "END LIBRARY", ""]
+        path = pathlib.Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(f"# Generated by bolanes/generate.py for {self.name}; do not edit.\n" + "\n".join(lines))

@@ -1,0 +1,5 @@
+* Two devices with one name.
+.subckt netlist_duplicate_device A Y VDD VSS
+XN1 Y A VSS VSS sg13_lv_nmos w=0.32u l=0.13u
+xn1 Y A VDD VDD sg13_lv_pmos w=0.50u l=0.13u
+.ends

@@ -1,0 +1,3 @@
+* A subcircuit with no devices.
+.subckt netlist_empty_subckt
+.ends

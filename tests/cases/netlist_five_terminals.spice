@@ -1,0 +1,5 @@
+* A transistor with one terminal too many.
+.subckt netlist_five_terminals A Y VDD VSS
+XN1 Y A VSS VSS VSS sg13_lv_nmos w=0.32u l=0.13u
+XP1 Y A VDD VDD sg13_lv_pmos w=0.50u l=0.13u
+.ends

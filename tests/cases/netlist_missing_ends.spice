@@ -1,0 +1,4 @@
+* The subcircuit is never closed.
+.subckt netlist_missing_ends A Y VDD VSS
+XN1 Y A VSS VSS sg13_lv_nmos w=0.32u l=0.13u
+XP1 Y A VDD VDD sg13_lv_pmos w=0.50u l=0.13u

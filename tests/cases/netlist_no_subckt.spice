@@ -1,0 +1,3 @@
+* A file with comments only.
+
+* No .subckt follows.

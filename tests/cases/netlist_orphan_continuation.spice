@@ -1,0 +1,5 @@
++ w=0.32u l=0.13u
+.subckt netlist_orphan_continuation A Y VDD VSS
+XN1 Y A VSS VSS sg13_lv_nmos w=0.32u l=0.13u
+XP1 Y A VDD VDD sg13_lv_pmos w=0.50u l=0.13u
+.ends

@@ -1,0 +1,5 @@
+* A parameterised subcircuit, which the reader does not evaluate.
+.subckt netlist_subckt_parameters A Y VDD VSS params: wn=0.32u
+XN1 Y A VSS VSS sg13_lv_nmos w=0.32u l=0.13u
+XP1 Y A VDD VDD sg13_lv_pmos w=0.50u l=0.13u
+.ends

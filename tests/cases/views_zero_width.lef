@@ -1,0 +1,15 @@
+# Stand-in abstract for the views tests: the macro has no width.
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO sdmlp_and2_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN sdmlp_and2_1 0 0 ;
+  SIZE 0 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+END sdmlp_and2_1
+
+END LIBRARY
