@@ -2,7 +2,7 @@ CONFIG := signoff/bolanes.toml
 CELLS := sdmlp_and2_1 sdmlp_xor2_1
 CORNERS := tt ss
 
-.PHONY: all schematic layout build-views extract benches views check clean
+.PHONY: all deps schematic layout build-views extract benches views check clean
 
 all: benches
 	@echo
@@ -12,7 +12,13 @@ all: benches
 	@echo "extracted netlists   build/extracted/CELL.spice"
 	@echo "bench tables         build/sim/CELL-CORNER/spec/table.md and values.csv"
 
-schematic:
+deps: build/.deps
+
+build/.deps: requirements.txt
+	python3 -m pip install --quiet --progress-bar off --root-user-action=ignore -r requirements.txt
+	mkdir -p build && touch $@
+
+schematic: deps
 	python3 -m bolanes.schematic
 
 layout: schematic
@@ -42,7 +48,7 @@ views: build-views
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
-check: build-views
+check: build-views extract
 	python3 -m pytest -q tests
 	signoff run $(CONFIG)
 

@@ -1,5 +1,6 @@
 """A row cell: shapes with their nets, rails and taps, pins, GDS and LEF."""
 
+import datetime
 import pathlib
 from dataclasses import dataclass, field
 
@@ -91,7 +92,8 @@ class Cell:
                 top.add(gdstk.rectangle((rect.x0 / 1000, rect.y0 / 1000), (rect.x1 / 1000, rect.y1 / 1000), layer=pin_layer, datatype=pin_type))
         path = pathlib.Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)
-        library.write_gds(str(path))
+        # A fixed timestamp keeps rebuilt GDS byte-identical.
+        library.write_gds(str(path), timestamp=datetime.datetime(1970, 1, 1))
 
     def pin_shapes(self, net):
         shapes = self.shapes("Metal1", net)

@@ -1,0 +1,149 @@
+Design review of the bolanes plan
+=================================
+
+The plan was reviewed before any design work, and a second review of the plan followed
+once the first cells were drawn. This table carries every finding, what we did about it,
+and the test or signoff item that covers it. A finding whose part is not built yet says
+which step of the plan's order of work brings it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix, or why none
+     - covered by
+   * - R1
+     - high
+     - A PMOS in NWell over a narrow nBuLay is extracted by Magic as a pnpMPA, so every
+       SDMLp cell with PMOS above or below its island fails lvs and extraction.
+     - No P+ Activ lies in NWell over nBuLay. The PMOS sit beside the island and below the
+       band along VDD, outside nBuLay. The one P+ Activ over nBuLay is the island's own
+       ptap, in the ring's hole and out of NWell, which Magic reads as a ptap.
+     - tests/test_layout.py (R1 tests), and signoff's lvs and pex items for sdmlp_and2_1
+       and sdmlp_xor2_1
+   * - R2
+     - high
+     - nBuLay from y = 0.65 um comes 0.83 um from the N+ Activ of a flipped sg13g2_fill_1
+       below, and islands in flipped rows leave 1.30 um across VSS and 0.04 um across VDD.
+     - nBuLay starts at y = 0.82 um and 0.90 um from the left edge, island Activ lies in
+       y = 2.06 to 2.38 um, the ring's hole in 1.67 to 2.77 um. Across VDD we went further
+       than the plan, with a full-width band that matches the kit's generated strip (second
+       review, case 2).
+     - tests/test_layout.py (R2 tests), signoff's abutment item rows_3.78um with the five
+       kit cells of library.abuts, and studies/nbulay_offsets.py
+   * - R3
+     - high
+     - signoff re-simulates an arc as one complementary pair flipping, while the planned
+       falling tables measured the return to the spacer, 4.5 times slower.
+     - Liberty arcs will be single-pair flips from the slowest previous state, and the
+       return to the spacer a bench figure (spacer_ps).
+     - not yet covered, issue step 3 (the characteriser; arcs stay pending until then)
+   * - R4
+     - high
+     - The rail fault's 25 um detour on Y moves variance_ratio only to 0.035, because the
+       variance peaks while X charges.
+     - The fault goes on X, sized from a measured sensitivity, at least twice what crosses
+       the limit at both corners.
+     - not yet covered, issue step 4 (sensitivity run and the rail_lengthened fault)
+   * - R5
+     - high
+     - Measured on one supply with its drivers, the kit AND2 reads 30 times the variance of
+       the cell alone, which lets any dual-rail cell pass.
+     - Current figures use the cell's own current, VDD plus the input pins, each through a
+       0 V source.
+     - not yet covered, issue step 4 (variance bench and its lone-capacitor test)
+   * - R6
+     - medium
+     - The spacer does not erase history: X returns to about 0.5 V after a 1 and to 0 V or
+       below after a 0, so the next evaluation is data-dependent.
+     - The levels bench reads every rail after a 1 and after a 0 and takes the worst. The
+       variance stimulus will visit every ordered pair of values, and a two-stage bench
+       will follow.
+     - bolanes/levels.py with tests/test_levels.py for the levels; the two-stage bench is
+       not yet covered, issue step 4
+   * - R7
+     - medium
+     - With one input pair 150 ps late, SDMLp's variance ratio rises from 0.087 to 0.150,
+       because a low select evaluates Y_N without waiting.
+     - variance_skew_ratio takes the worst arrival order, with its own binding row.
+     - not yet covered, issue step 4; the effect is a listed miss in
+       tests/test_review_cases.py (second review, case 1)
+   * - R8
+     - medium
+     - VBN driven to VDD by the logic check forward-biases the island, and the cell never
+       returns to the spacer.
+     - VBN is declared with signoff's bias key at 0 V, has only a direction in Liberty,
+       and its range is -0.6 V to +0.5 V.
+     - not yet covered, issue step 2 (the `_bb` cells and their bias runs)
+   * - R9
+     - high
+     - At 1.08 V and 125 C the internal node misses INV1's gain -1 point by 2 mV.
+     - The library is signed off at the kit's 1.5 V corners, and margin_mv on the
+       extracted cell has a binding row of 40 mV.
+     - signoff spec rows sdmlp_and2_1_margin and sdmlp_xor2_1_margin at tt and ss
+       (bolanes/levels.py), tests/test_levels.py, and its comparison with a plain INV1
+       deck
+   * - R10
+     - high
+     - With a 1 ps step and serial searches the benches alone need 80 to 107 minutes on two
+       cores.
+     - Benches use a 5 ps maximum step, toggle rate uses parallel rounds, and each closing
+       note records CI time, on two cores once per issue that adds runs.
+     - the levels bench's 5 ps step; CI time in each closing note
+
+Second review
+-------------
+
+A second reading of the plan and the specification raised five cases. Each one held for
+the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - case
+     - failing case
+     - what we did
+     - status and coverage
+   * - 1
+     - AND2 and OR2 evaluate early. With pair B leading A and B = 0, the SDMLp AND2 passes
+       B_N to Y_N through the device gated by B_N without waiting for A, so half the
+       transitions draw the output peak early and the skew row cannot be met.
+     - studies/early_evaluation.sh shows it on the extracted sdmlp_and2_1 at tt. Removing
+       it needs a different cell than Table I gives, which we leave to the study benches.
+     - still open and listed: tests/test_review_cases.py holds the requirement as an
+       expected failure, and the variance_skew rows of both cells stay in
+       signoff/pending with this reason
+   * - 2
+     - Two SDMLp cells in rows that share VDD break NBL.a and NBL.b at some site offsets
+       and flips, and a library that passes sign-off can fail DRC in a user's block.
+     - Fixed at the cause. The cell draws nBuLay across its whole width from y = 2.75 um,
+       the lower half of the strip the kit generates about each shared VDD rail, and its
+       side NWell keeps the kit's profile, so rows meet in one straight buried layer.
+     - fixed: signoff's abutment item, tests/test_layout.py (band and wells), and the
+       offset sweep in studies/nbulay_offsets.py
+   * - 3
+     - The block flow may buffer the VBN port like a signal, so every `_bb` island sits
+       near 0 V while LVS still passes.
+     - The rule is in the routed block's description (doc/design.rst): VBN is kept out of
+       buffering and repair, and the final database is checked to join only the port and
+       the VBN pins.
+     - not built yet: brief:block:routed in signoff/pending carries the case
+   * - 4
+     - pair_mismatch_ff measures only X/X_N and Y/Y_N, so an input pair 1 fF apart passes.
+     - The rule is in the pair bench's description (doc/design.rst): matching and the
+       figure cover A/A_N, B/B_N and S/S_N too. studies/input_pair_capacitance.py gives
+       today's differences.
+     - not built yet: brief:router:pair_matching and the pair rows in signoff/pending
+   * - 5
+     - A MUX2 skew stimulus with one pair early and two together misses the order S and B
+       together, A late, which reveals S.
+     - The rule is in the bench's description (doc/design.rst): every arrival order of the
+       three pairs, each pair last alone too, on evaluation and on the spacer.
+     - not built yet: brief:cell:sdmlp_mux2_1 in signoff/pending carries the case

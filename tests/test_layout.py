@@ -1,0 +1,408 @@
+import pathlib
+import shutil
+import subprocess
+import sys
+import time
+
+import gdstk
+import pytest
+
+from bolanes import generate, netlist, place, schematic, tech
+from bolanes.cell import Cell
+from bolanes.router import BRANCH_REACH, TRUNK_HALF, Channel, RouteError
+from bolanes.tech import rule
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+# Island geometry in nm, from the plan's section on the isolated PWell in a 3.78 um row.
+NBULAY_BOTTOM = 820
+NBULAY_SIDE = 900
+ISLAND = (2060, 2380)
+HOLE = (1670, 2770)
+BAND_BOTTOM = 2750
+ROW_HEIGHT = 3780
+
+# NBL.a, minimum nBuLay width, is not among the generator's rules.
+NBL_A = 1000
+
+
+@pytest.fixture(scope="module")
+def cells():
+    built = {}
+    for name, function in schematic.CELLS.items():
+        subcircuit = netlist.read(ROOT / "cells" / f"{name}.spice", name, schematic.ports(function))
+        built[name] = (subcircuit, place.sdmlp(subcircuit))
+    return built
+
+
+# exact geometry on integer nanometres
+def box(rect):
+    return rect.x0, rect.y0, rect.x1, rect.y1
+
+
+def polygons(boxes):
+    return [gdstk.rectangle((x0, y0), (x1, y1)) for x0, y0, x1, y1 in boxes]
+
+
+def layer(cell, name):
+    return polygons(box(rect) for rect in cell.shapes(name))
+
+
+def both(a, b):
+    return gdstk.boolean(a, b, "and")
+
+
+def minus(a, b):
+    return gdstk.boolean(a, b, "not")
+
+
+def area(shapes):
+    return sum(shape.area() for shape in shapes)
+
+
+def grow(rect, by):
+    x0, y0, x1, y1 = rect
+    return x0 - by, y0 - by, x1 + by, y1 + by
+
+
+def bounds(shapes):
+    corners = [shape.bounding_box() for shape in shapes]
+    low = [min(corner[0][axis] for corner in corners) for axis in (0, 1)]
+    high = [max(corner[1][axis] for corner in corners) for axis in (0, 1)]
+    return tuple(round(value) for value in (*low, *high))
+
+
+def distance_squared(a, b):
+    dx = max(0, a[0] - b[2], b[0] - a[2])
+    dy = max(0, a[1] - b[3], b[1] - a[3])
+    return dx * dx + dy * dy
+
+
+def pnp_overlap(cell):
+    """Area of P+ Activ and of PMOS gates lying in NWell over nBuLay."""
+    p_active = both(layer(cell, "Activ"), layer(cell, "pSD"))
+    buried_well = both(layer(cell, "NWell"), layer(cell, "nBuLay"))
+    gates = both(layer(cell, "GatPoly"), p_active)
+    return area(both(p_active, buried_well)), area(both(gates, buried_well))
+
+
+def island_active(cell):
+    """Activ over nBuLay, apart from the tap strip under the VDD rail."""
+    tap = (0, cell.height - tech.TAP_HALF, cell.width, cell.height + tech.TAP_HALF)
+    nbulay = layer(cell, "nBuLay")
+    return [box(rect) for rect in cell.shapes("Activ") if box(rect) != tap and area(both(polygons([box(rect)]), nbulay))]
+
+
+def hole(cell):
+    return grow(bounds(polygons(island_active(cell))), rule("nmosi.c"))
+
+
+# R1
+@pytest.mark.parametrize("name", schematic.CELLS)
+def test_no_p_active_in_nwell_over_nbulay(cells, name):
+    subcircuit, cell = cells[name]
+    assert pnp_overlap(cell) == (0, 0)
+
+    pmos = [device for device in subcircuit.devices if device.model == "sg13_lv_pmos"]
+    gates = both(layer(cell, "GatPoly"), both(layer(cell, "Activ"), layer(cell, "pSD")))
+    assert len(gates) == len(pmos)
+
+
+@pytest.mark.parametrize("name", schematic.CELLS)
+def test_only_the_ptap_is_p_active_over_nbulay(cells, name):
+    _, cell = cells[name]
+    buried = both(both(layer(cell, "Activ"), layer(cell, "pSD")), layer(cell, "nBuLay"))
+    assert len(buried) == 1
+    ptap = bounds(buried)
+    assert ptap in [box(rect) for rect in cell.shapes("Activ")]
+    assert area(buried) == (ptap[2] - ptap[0]) * (ptap[3] - ptap[1])
+    assert area(both(polygons([ptap]), layer(cell, "GatPoly"))) == 0
+    assert area(minus(polygons([ptap]), polygons([hole(cell)]))) == 0
+    assert area(both(polygons([ptap]), layer(cell, "NWell"))) == 0
+
+
+@pytest.mark.parametrize("offset, flagged", [(-5, True), (0, False)])
+def test_pnp_overlap_flags_a_pmos_5_nm_into_the_buried_well(offset, flagged):
+    cell = Cell("probe", width=4800)
+    cell.add("nBuLay", 0, 2000, 4800, 3780)
+    cell.add("NWell", 0, 1750, 4800, 4170)
+    cell.add("pSD", 900, 1000, 2000, 3000)
+    cell.add("Activ", 1000, 1500, 1900, 2000 - offset)
+    cell.add("GatPoly", 1400, 1320, 1530, 2180 - offset)
+    assert (pnp_overlap(cell)[0] > 0) == flagged
+    assert (pnp_overlap(cell)[1] > 0) == flagged
+
+
+# R2
+@pytest.mark.parametrize("name", schematic.CELLS)
+def test_island_inside_nbulay_and_its_ring(cells, name):
+    subcircuit, cell = cells[name]
+    island = island_active(cell)
+    nbulay = layer(cell, "nBuLay")
+    nwell = layer(cell, "NWell")
+
+    pass_gates = both(layer(cell, "GatPoly"), polygons(island))
+    assert len(pass_gates) == len([d for d in subcircuit.devices if d.name in ("XM1", "XM2", "XM7", "XM8")])
+    assert all(ISLAND[0] <= y0 and y1 <= ISLAND[1] for _, y0, _, y1 in island)
+    assert bounds(nbulay)[1] == NBULAY_BOTTOM
+    for rect in island:
+        assert area(minus(polygons([grow(rect, rule("nmosi.b"))]), nbulay)) == 0
+
+    ring_hole = hole(cell)
+    assert (ring_hole[1], ring_hole[3]) == HOLE
+    assert area(both(polygons([ring_hole]), nwell)) == 0
+    ring = minus(polygons([grow(ring_hole, rule("nmosi.d"))]), polygons([ring_hole]))
+    assert area(minus(ring, both(nwell, nbulay))) == 0
+
+
+@pytest.mark.parametrize("name", schematic.CELLS)
+def test_island_keeps_its_distance_from_the_side_edge(cells, name):
+    _, cell = cells[name]
+    below_row = polygons([(-cell.width, 0, 2 * cell.width, tech.ROW_NWELL_BOTTOM)])
+    below_band = polygons([(-cell.width, 0, 2 * cell.width, BAND_BOTTOM)])
+    assert bounds(both(layer(cell, "NWell"), below_row))[0] == NBULAY_SIDE
+    assert bounds(both(layer(cell, "nBuLay"), below_band))[0] == NBULAY_SIDE
+
+
+@pytest.mark.parametrize("name", schematic.CELLS)
+def test_nbulay_is_the_block_and_the_band(cells, name):
+    _, cell = cells[name]
+    nbulay = layer(cell, "nBuLay")
+    lower = both(nbulay, polygons([(-cell.width, 0, 2 * cell.width, BAND_BOTTOM)]))
+    block = bounds(lower)
+    assert area(lower) == (block[2] - block[0]) * (block[3] - block[1])
+
+    band = (0, BAND_BOTTOM, cell.width, ROW_HEIGHT)
+    expected = polygons([(block[0], block[1], block[2], ROW_HEIGHT), band])
+    assert area(gdstk.boolean(nbulay, expected, "xor")) == 0
+    assert band[3] - band[1] >= NBL_A
+
+
+@pytest.mark.parametrize("name", schematic.CELLS)
+def test_buffer_nmos_keep_nbl_e_from_nbulay(cells, name):
+    subcircuit, cell = cells[name]
+    nbulay = [box(rect) for rect in cell.shapes("nBuLay")]
+    psd = layer(cell, "pSD")
+    buffers = [box(rect) for rect in cell.shapes("Activ")
+               if not area(both(polygons([box(rect)]), psd)) and not area(both(polygons([box(rect)]), polygons(nbulay)))]
+
+    gates = both(layer(cell, "GatPoly"), polygons(buffers))
+    assert len(gates) == len([d for d in subcircuit.devices if d.name.startswith("XN")])
+    assert min(distance_squared(a, b) for a in buffers for b in nbulay) >= rule("NBL.e") ** 2
+
+
+@pytest.mark.parametrize("first, second, far", [
+    ((0, 0, 100, 100), (1100, 0, 1200, 100), True),
+    ((0, 0, 100, 100), (1095, 0, 1200, 100), False),
+    ((0, 1100, 100, 1200), (0, 0, 100, 100), True),
+    ((0, 1095, 100, 1200), (0, 0, 100, 100), False),
+    ((0, 0, 100, 100), (810, 810, 900, 900), True),
+    ((0, 0, 100, 100), (805, 805, 900, 900), False),
+])
+def test_distance_at_nbl_e(first, second, far):
+    assert (distance_squared(first, second) >= rule("NBL.e") ** 2) == far
+    assert distance_squared(second, first) == distance_squared(first, second)
+
+
+@pytest.mark.parametrize("name", schematic.CELLS)
+def test_cell_fills_whole_sites_of_a_kit_row(cells, name):
+    _, cell = cells[name]
+    assert cell.height == ROW_HEIGHT
+    assert cell.width > 0 and cell.width % 480 == 0
+    assert [box(rect) for rect in cell.shapes("prBoundary")] == [(0, 0, cell.width, ROW_HEIGHT)]
+
+
+# router on synthetic channels
+def route(*terminals, tracks=(1000, 2000), obstacles=()):
+    cell = Cell("channel", width=8000)
+    for layer_name, *rect in obstacles:
+        cell.add(layer_name, *rect, "OBSTACLE")
+    channel = Channel("test", list(tracks))
+    for terminal in terminals:
+        channel.connect(*terminal)
+    channel.route(cell)
+    return cell, {name: net.track for name, net in channel.nets.items()}
+
+
+def test_disjoint_nets_share_a_track():
+    _, tracks = route(("P", 1000, 2600, "m2"), ("P", 2000, 2600, "m2"), ("Q", 3000, 2600, "m2"), ("Q", 4000, 2600, "m2"))
+    assert tracks == {"P": 1000, "Q": 1000}
+
+
+@pytest.mark.parametrize("gap, shared", [(rule("M1.b"), True), (rule("M1.b") - 5, False)])
+def test_trunks_share_a_track_from_m1_b_apart(gap, shared):
+    reach = BRANCH_REACH["m2"]
+    _, tracks = route(("P", 1000, 2600, "m2"), ("Q", 1000 + 2 * reach + gap, 2600, "m2"))
+    assert (tracks["P"] == tracks["Q"]) == shared
+
+
+def test_overlapping_nets_take_different_tracks():
+    _, tracks = route(("P", 1000, 2600, "m2"), ("P", 3000, 2600, "m2"), ("Q", 2000, 2600, "m2"), ("Q", 4000, 2600, "m2"))
+    assert tracks == {"P": 1000, "Q": 2000}
+
+
+def test_net_without_a_track_is_named():
+    with pytest.raises(RouteError, match=r"no track left for LATE$"):
+        route(("EARLY", 1000, 2600, "m2"), ("EARLY", 3000, 2600, "m2"), ("LATE", 2000, 2600, "m2"), ("LATE", 4000, 2600, "m2"),
+              tracks=(1000,))
+
+
+@pytest.mark.parametrize("branch", ["poly", "m2"])
+def test_two_nets_on_one_branch_column_raise(branch):
+    with pytest.raises(RouteError, match=f"P and Q both drop a {branch} branch at x = 1000 nm"):
+        route(("P", 1000, 2600, branch), ("Q", 1000, 2600, branch))
+
+
+def test_metal2_branches_at_mn_a_plus_mn_b_route():
+    pitch = rule("Mn.a") + rule("Mn.b")
+    _, tracks = route(("P", 1000, 2600, "m2"), ("Q", 1000 + pitch, 2600, "m2"))
+    assert tracks == {"P": 1000, "Q": 2000}
+
+
+def test_metal2_branches_5_nm_closer_raise():
+    pitch = rule("Mn.a") + rule("Mn.b") - 5
+    with pytest.raises(RouteError, match=f"Metal2 branches of P and Q are {pitch} nm apart"):
+        route(("P", 1000, 2600, "m2"), ("Q", 1000 + pitch, 2600, "m2"))
+
+
+@pytest.mark.parametrize("space, track", [(rule("M1.b"), 1000), (rule("M1.b") - 5, 2000)])
+def test_metal1_obstacle_pushes_the_trunk_up(space, track):
+    top = 1000 - TRUNK_HALF - space
+    cell, tracks = route(("P", 1500, 2600, "m2"), obstacles=[("Metal1", 500, top - 200, 3000, top)])
+    assert tracks == {"P": track}
+    assert any(rect.y0 == track - TRUNK_HALF for rect in cell.shapes("Metal1", "P"))
+
+
+@pytest.mark.parametrize("space, track", [(rule("Cnt.e"), 1000), (rule("Cnt.e") - 5, 2000)])
+def test_poly_contact_keeps_cnt_e_from_activ(space, track):
+    top = 1000 - rule("Cnt.a") // 2 - space
+    cell, tracks = route(("P", 1500, 2600, "poly"), obstacles=[("Activ", 500, top - 300, 3000, top)])
+    assert tracks == {"P": track}
+    half = rule("Cnt.a") // 2
+    assert [box(rect) for rect in cell.shapes("Cont", "P")] == [(1500 - half, track - half, 1500 + half, track + half)]
+
+
+@pytest.mark.parametrize("branch", ["poly", "m2"])
+@pytest.mark.parametrize("length", [600, 1000])
+def test_min_length_stretches_a_lone_trunk(branch, length):
+    cell = Cell("channel", width=8000)
+    channel = Channel("test", [1000])
+    channel.connect("P", 2000, 2600, branch, min_length=length)
+    channel.route(cell)
+    trunk = max((rect for rect in cell.shapes("Metal1", "P") if rect.y0 == 1000 - TRUNK_HALF), key=lambda r: r.x1 - r.x0)
+    assert trunk.x1 - trunk.x0 == length
+    assert trunk.x0 + trunk.x1 == 2 * 2000
+
+
+# command line and inputs
+def generate_cli(*args):
+    return subprocess.run([sys.executable, "-m", "bolanes.generate", *map(str, args)], cwd=ROOT, capture_output=True, text=True)
+
+
+def schematic_folder(tmp_path, case):
+    folder = tmp_path / "cells"
+    folder.mkdir()
+    shutil.copy(CASES / case, folder / "sdmlp_and2_1.spice")
+    return folder
+
+
+def test_unknown_cell_exits_2(tmp_path):
+    run = generate_cli("--out", tmp_path, "sdmlp_nand7_1")
+    assert run.returncode == 2
+    assert "unknown cell sdmlp_nand7_1" in run.stderr
+
+
+@pytest.mark.parametrize("make_folder", [False, True])
+def test_missing_schematic_exits_1(tmp_path, make_folder):
+    folder = tmp_path / "cells"
+    if make_folder:
+        folder.mkdir()
+    run = generate_cli("--out", tmp_path / "build", "--cells", folder, "sdmlp_and2_1")
+    assert run.returncode == 1
+    assert f"{folder / 'sdmlp_and2_1.spice'}: no such file" in run.stderr
+
+
+@pytest.mark.parametrize("case, message", [
+    ("layout_wrong_kit.spice", "device XM1 has unknown model nokit_nmos"),
+    ("layout_missing_pass.spice", "the SDMLp floorplan needs devices XM8"),
+    ("layout_wide_pass.spice", "pass NMOS 330 nm wide do not fit the island strip"),
+])
+def test_bad_schematic_exits_1(tmp_path, case, message):
+    run = generate_cli("--out", tmp_path / "build", "--cells", schematic_folder(tmp_path, case), "sdmlp_and2_1")
+    assert run.returncode == 1
+    assert message in run.stderr
+    assert not (tmp_path / "build" / "gds" / "sdmlp_and2_1.gds").exists()
+
+
+# LEF
+def nanometres(text):
+    return round(float(text) * 1000)
+
+
+def read_lef(path):
+    """SIZE in nm, PIN names in order, and {(PIN name or OBS, layer): rectangles}."""
+    size, pins, shapes = None, [], {}
+    section = shape_layer = None
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:1] == ["SIZE"]:
+            size = nanometres(words[1]), nanometres(words[3])
+        elif words[:1] == ["PIN"]:
+            section = words[1]
+            pins.append(section)
+        elif words == ["OBS"]:
+            section = "OBS"
+        elif words[:1] == ["LAYER"]:
+            shape_layer = words[1]
+        elif words[:1] == ["RECT"]:
+            assert section and shape_layer, f"RECT outside a PIN or OBS: {line}"
+            shapes.setdefault((section, shape_layer), set()).add(tuple(nanometres(word) for word in words[1:5]))
+        elif (words == ["END"] and section == "OBS") or words[:2] == ["END", section]:
+            section = shape_layer = None
+    return size, pins, shapes
+
+
+@pytest.mark.parametrize("name", schematic.CELLS)
+def test_lef_matches_the_cell(cells, tmp_path, name):
+    subcircuit, cell = cells[name]
+    cell.lef(tmp_path / "cell.lef")
+    size, pins, shapes = read_lef(tmp_path / "cell.lef")
+    assert size == (cell.width, ROW_HEIGHT)
+    assert pins == subcircuit.ports
+
+    for metal in ("Metal1", "Metal2"):
+        drawn = cell.shapes(metal)
+        assert drawn
+        for rect in drawn:
+            assert box(rect) in shapes.get((rect.net, metal), set()) | shapes.get(("OBS", metal), set()), rect
+    for (section, metal), boxes in shapes.items():
+        owners = [rect for rect in cell.shapes(metal) if section == "OBS" or rect.net == section]
+        assert boxes <= {box(rect) for rect in owners}, (section, metal)
+
+
+# determinism
+@pytest.fixture(scope="module")
+def rebuilt(tmp_path_factory):
+    def build_all(folder):
+        out = tmp_path_factory.mktemp(folder)
+        for name in schematic.CELLS:
+            generate.build(name, ROOT / "cells", out)
+        return out
+
+    first = build_all("first")
+    # Rebuild a second later, as any rebuild is, so that a time stamp in the output shows.
+    time.sleep(1.05)
+    return first, build_all("second")
+
+
+@pytest.mark.parametrize("name", schematic.CELLS)
+def test_lef_is_byte_identical_on_rebuild(rebuilt, name):
+    first, second = (out / "lef" / f"{name}.lef" for out in rebuilt)
+    assert first.read_bytes() == second.read_bytes()
+
+
+@pytest.mark.parametrize("name", schematic.CELLS)
+def test_gds_is_byte_identical_on_rebuild(rebuilt, name):
+    first, second = (out / "gds" / f"{name}.gds" for out in rebuilt)
+    assert first.read_bytes() == second.read_bytes()

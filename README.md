@@ -8,23 +8,23 @@ family is the secure differential multiplexer logic cell (SDMLp), which we compa
 wave dynamic differential logic (WDDL) and with the nearest sg13g2_stdcell cells, so the
 measurement benches are as much a part of the library as the layouts.
 
-## Setting up
+Today the library holds sdmlp_and2_1 and sdmlp_xor2_1. `doc/design.rst` describes the
+cells, their floorplan and the corners, and `doc/design_review.rst` tracks the findings of
+the plan's reviews.
 
-On a fresh machine that already has the tools listed below, two commands install the rest.
+## Setting up and building
+
+On a fresh machine with the tools listed below, two commands do everything.
 
 ```sh
-apt-get update && apt-get install -y make patch
-python3 -m pip install -r requirements.txt
+make
+make check
 ```
 
-The Python packages are gdstk and pytest, pinned in `requirements.txt`.
-
-## Building
-
-`make` writes the schematics from Table I of the SDMLp paper, draws every cell, writes
-the Liberty and Verilog views, extracts the layouts with `signoff extract` and runs the
-bench of each cell at the tt and ss corners with `signoff sim`. The cells that the benches
-cover are listed in the Makefile's `CELLS`.
+`make` installs the Python packages of `requirements.txt` (gdstk and pytest), writes the
+schematics from Table I of the SDMLp paper, draws every cell, writes the Liberty and
+Verilog views, extracts the layouts with `signoff extract` and runs each cell's bench at
+the tt and ss corners with `signoff sim`. It ends by printing where the results are.
 
 | result | where |
 |---|---|
@@ -35,21 +35,15 @@ cover are listed in the Makefile's `CELLS`.
 | extracted netlists | `build/extracted/CELL.spice` |
 | bench tables | `build/sim/CELL-CORNER/spec/table.md` and `values.csv`, with each run's deck and log |
 
+`make check` runs the unit tests with pytest and then `signoff run signoff/bolanes.toml`,
+whose last line is the verdict. It fails when a unit test fails or signoff exits non-zero.
+CI runs the same command through `.ci/run`, which installs what it uses and checks that
+every tool is on PATH first.
+
 `make views` copies the built LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`.
 These are the committed copies, and sign-off checks that they equal a fresh build, so we
 run it and commit the result after any change that moves a view. `make clean` removes
 `build/`.
-
-## Testing
-
-```sh
-make check
-```
-
-This builds the schematics, layouts and views, runs the unit tests with pytest and then
-`signoff run signoff/bolanes.toml`, whose last line is the verdict. The target fails when a
-unit test fails or signoff exits non-zero. CI runs the same command through `.ci/run`,
-which installs what it uses and checks that every tool is on PATH first.
 
 ## Tools
 
