@@ -33,7 +33,7 @@ the tt and ss corners with `signoff sim`. It ends by printing where the results 
 | abstracts | `build/lef/CELL.lef` |
 | Liberty and Verilog | `build/lib/bolanes_tt.lib`, `build/lib/bolanes_ss.lib`, `build/verilog/CELL.v` |
 | extracted netlists | `build/extracted/CELL.spice` |
-| bench tables | `build/sim/CELL-CORNER/spec/table.md` and `values.csv`, with each run's deck and log |
+| bench tables | `build/sim/CELL-CORNER/spec/table.md` and `values.csv`, with each run's deck and log, and the printout in `build/sim/CELL-CORNER.txt` |
 
 `make check` runs the unit tests with pytest and then `signoff run signoff/bolanes.toml`,
 whose last line is the verdict. It fails when a unit test fails or signoff exits non-zero.
