@@ -142,6 +142,14 @@ kit's profile (from y = 1.75). Every pair of rows then meets in one straight bur
 and the island block hangs below it. The cost is that the PMOS rows sit lower than in kit
 cells, at y = 2.06 to 2.56.
 
+Two arrangements still fail the kit's deck, and a placement must avoid them. Two SDMLp
+cells in rows that share VDD must not overlap by exactly one site, because their bands then
+meet through a 0.48 um neck of NWell over nBuLay, under nmosi.d's 0.62 um. And
+sg13g2_dfrbp_1 in the row above an SDMLp cell gives NBL.b notches at 6 of 29 offsets in
+each flip. `studies/nbulay_offsets.txt` lists the offsets; it comes from `$PYTHON_EXE
+studies/nbulay_offsets.py`, which lays every offset and flip against the kit cells of
+`library.abuts` and runs the kit's DRC deck on them.
+
 Wiring
 ------
 
@@ -267,3 +275,4 @@ Rules the later parts must keep, from a second review of the plan:
 * In the routed block, the VBN port reaches every `_bb` island with no buffer in the net:
   the net is kept out of port buffering and repair, and the final database is checked to
   connect only the port and the VBN pins.
+* The routed block's placement avoids the two nBuLay arrangements above.

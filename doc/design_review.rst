@@ -101,7 +101,7 @@ Second review
 -------------
 
 A second reading of the plan and the specification raised five cases. Each one held for
-the plan as written.
+the plan as written, and each line below says what we ran to show it.
 
 .. list-table::
    :header-rows: 1
@@ -115,19 +115,32 @@ the plan as written.
      - AND2 and OR2 evaluate early. With pair B leading A and B = 0, the SDMLp AND2 passes
        B_N to Y_N through the device gated by B_N without waiting for A, so half the
        transitions draw the output peak early and the skew row cannot be met.
-     - studies/early_evaluation.sh shows it on the extracted sdmlp_and2_1 at tt. Removing
-       it needs a different cell than Table I gives, which we leave to the study benches.
+     - studies/early_evaluation.py runs the extracted sdmlp_and2_1 at tt with one pair
+       300 ps ahead. With B leading and B = 0, Y_N crosses VDD/2 20 ps before A's edge and
+       the current peaks 13 ps before it; with B = 1 both wait for A. The run also shows
+       the mirror case on the return to the spacer: with A returning first and B = 1, the
+       output falls 83 to 87 ps after A. Removing this needs another cell than Table I
+       gives, which we leave to the study benches.
      - still open and listed: tests/test_review_cases.py holds the requirement as an
        expected failure, and the variance_skew rows of both cells stay in
        signoff/pending with this reason
    * - 2
      - Two SDMLp cells in rows that share VDD break NBL.a and NBL.b at some site offsets
        and flips, and a library that passes sign-off can fail DRC in a user's block.
-     - Fixed at the cause. The cell draws nBuLay across its whole width from y = 2.75 um,
-       the lower half of the strip the kit generates about each shared VDD rail, and its
-       side NWell keeps the kit's profile, so rows meet in one straight buried layer.
-     - fixed: signoff's abutment item, tests/test_layout.py (band and wells), and the
-       offset sweep in studies/nbulay_offsets.py
+     - The cell draws nBuLay across its whole width from y = 2.75 um, the lower half of
+       the strip the kit generates about each shared VDD rail, and its side NWell keeps the
+       kit's profile. studies/nbulay_offsets.py lays 5,111 arrangements and runs the kit's
+       deck on them. The case's offsets (13 to 15 sites) are now clean, and so are all
+       pairs across VSS and our cells among sg13g2_inv_1, fill_1, fill_2, tiehi and xor2_1.
+       Two arrangements still fail. Cells that overlap by exactly one site across VDD join
+       their bands through a 0.48 um neck, which the deck's nmosi.d flags as NWell over
+       nBuLay narrower than 0.62 um, and no band length avoids that at a 0.48 um site
+       pitch. With sg13g2_dfrbp_1 in the row above, 6 of 29 offsets in each flip give
+       NBL.b notches, where the NWell over our island and the kit cell's stepped NWell
+       straddle the height from which the kit generates nBuLay.
+     - partly fixed, still open and listed: the two arrangements are in
+       studies/nbulay_offsets.txt and in the routed block's row of signoff/pending, whose
+       placement must avoid them; signoff's abutment item passes on the junctions it lays
    * - 3
      - The block flow may buffer the VBN port like a signal, so every `_bb` island sits
        near 0 V while LVS still passes.
@@ -138,8 +151,9 @@ the plan as written.
    * - 4
      - pair_mismatch_ff measures only X/X_N and Y/Y_N, so an input pair 1 fF apart passes.
      - The rule is in the pair bench's description (doc/design.rst): matching and the
-       figure cover A/A_N, B/B_N and S/S_N too. studies/input_pair_capacitance.py gives
-       today's differences.
+       figure cover A/A_N, B/B_N and S/S_N too. studies/input_pair_capacitance.py sums the
+       extracted wiring capacitance: X/X_N differs by 0.70 fF in AND2 and 0.64 fF in XOR2,
+       and XOR2's A/A_N by 0.21 fF, all past the 0.15 fF bound, before any matching.
      - not built yet: brief:router:pair_matching and the pair rows in signoff/pending
    * - 5
      - A MUX2 skew stimulus with one pair early and two together misses the order S and B
