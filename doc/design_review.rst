@@ -1,13 +1,13 @@
 Design review of the bolanes plan
 =================================
 
-The plan was reviewed before any design work, and a second review of the plan followed
-once the first cells were drawn. This table carries every finding, what we did about it,
-and the test or signoff item that covers it. A finding whose part is not built yet says
+The plan's review gave ten findings, R1 to R10, and a later reading of the plan and the
+specification gave five more cases. This page carries every one of them, what we did about
+it, and the test or signoff item that covers it. A finding whose part is not built yet says
 which step of the plan's order of work brings it.
 
-First review
-------------
+Findings of the plan's review
+-----------------------------
 
 .. list-table::
    :header-rows: 1
@@ -97,8 +97,8 @@ First review
        note records CI time, on two cores once per issue that adds runs.
      - the levels bench's 5 ps step; CI time in each closing note
 
-Second review
--------------
+Cases from a second review of the plan
+--------------------------------------
 
 A second reading of the plan and the specification raised five cases. Each one held for
 the plan as written, and each line below says what we ran to show it.
