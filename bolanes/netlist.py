@@ -18,9 +18,9 @@ TERMINALS = ("drain", "gate", "source", "body")
 
 SCALES = {
     "t": "1e12", "g": "1e9", "meg": "1e6", "k": "1e3",
-    "m": "1e-3", "u": "1e-6", "n": "1e-9", "p": "1e-12", "f": "1e-15",
+    "m": "1e-3", "u": "1e-6", "n": "1e-9", "p": "1e-12", "f": "1e-15", "a": "1e-18",
 }
-NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?", re.IGNORECASE)
 
 
 class NetlistError(Exception):
@@ -210,7 +210,7 @@ def _size(where, name, parameters, key):
     """A length in metres, as written, returned in um."""
     if key not in parameters:
         raise NetlistError(f"{where}: device {name} has no {key}")
-    value = _number(parameters[key])
+    value = number(parameters[key])
     if value is None:
         raise NetlistError(f"{where}: device {name} has an unparsable {key}={parameters[key]}")
     if value <= 0:
@@ -221,13 +221,14 @@ def _size(where, name, parameters, key):
 def _count(where, name, parameters, key):
     if key not in parameters:
         return 1
-    value = _number(parameters[key])
+    value = number(parameters[key])
     if value is None or value < 1 or value != value.to_integral_value():
         raise NetlistError(f"{where}: device {name} has {key}={parameters[key]}, which is not a whole number of 1 or more")
     return int(value)
 
 
-def _number(text):
+def number(text):
+    """A SPICE number with its scale suffix, as a Decimal, or None if the text is not one."""
     match = NUMBER.fullmatch(text)
     if not match:
         return None

@@ -20,6 +20,7 @@ NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"
 FOLDER = ROOT / "build" / "studies" / "early_evaluation"
 
 VDD = 1.5
+TEMP = 25
 LOAD = "5f"
 EDGE_PS = 50
 LEAD_PS = 300
@@ -80,6 +81,7 @@ def deck(lead, a, b, netlist):
     lines = [
         f"* {CELL}, pair {lead} leads by {LEAD_PS} ps, A = {a}, B = {b}",
         ".lib cornerMOSlv.lib mos_tt",
+        f".temp {TEMP}",
         f'.include "{netlist}"',
         f"VDD vdd 0 {VDD}",
         "Vsense_vdd vdd vdd_cell 0",
@@ -219,7 +221,7 @@ def main():
         print(f"early_evaluation: {error}", file=sys.stderr)
         return 1
     print("Printed by `python3 -m studies.early_evaluation` from the project root.")
-    print(f"{CELL}, extracted, tt (mos_tt, {VDD} V), {LOAD} on Y and Y_N, {EDGE_PS} ps input edges")
+    print(f"{CELL}, extracted, tt (mos_tt, {VDD} V, {TEMP} C), {LOAD} on Y and Y_N, {EDGE_PS} ps input edges")
     print(f"One pair leads the other by {LEAD_PS} ps on evaluation and again on the return to the spacer.")
     print("Times in ps from the 50 percent point of each pair's edge to the output crossing VDD/2.")
     print("Early means the output crossed before the trailing pair's edge. The peak is the largest")

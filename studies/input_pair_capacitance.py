@@ -6,18 +6,15 @@ the input pairs are from the same bound.
 """
 
 import pathlib
-import re
 import sys
 
-from bolanes import levels
+from bolanes import levels, netlist
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CELLS = ("sdmlp_and2_1", "sdmlp_xor2_1")
 PAIRS = (("X", "X_N"), ("Y", "Y_N"), ("A", "A_N"), ("B", "B_N"))
 BOUND_FF = 0.15
 
-SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?f?", re.I)
 
 
 class StudyError(Exception):
@@ -25,10 +22,10 @@ class StudyError(Exception):
 
 
 def farads(text):
-    match = VALUE.fullmatch(text)
-    if not match:
+    value = netlist.number(text)
+    if value is None:
         raise StudyError(f"unreadable capacitance {text!r}")
-    value = float(match[1]) * SCALES.get((match[2] or "").lower(), 1.0)
+    value = float(value)
     if value < 0:
         raise StudyError(f"negative capacitance {text!r}")
     return value
