@@ -252,7 +252,8 @@ INV1's points, and the specification asks for at least 40 mV.
 These come from `signoff sim signoff/bolanes.toml CELL --corner CORNER` on the extracted
 netlists of this commit, the runs that `make` repeats. The low side sets the margin
 everywhere: after a 1 the pre-discharge pair leaves X about 30 mV higher on the extracted
-cell than on the schematic (0.516 V at tt), because the node now shares charge with the
+cell than on the schematic (0.516 V at tt, from the same bench run with cells/sdmlp_and2_1.spice
+as its netlist), because the node now shares charge with the
 wiring and the MID diffusion. The plan's schematic study gave 119 mV and 87 mV on the low
 side.
 
