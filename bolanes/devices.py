@@ -21,10 +21,6 @@ PAD_HALF_X = 155
 PAD_HALF_Y = 150
 TRUNK_HALF = VIA // 2 + rule("V1.c")
 
-# A rail via's outer Metal2 edge stays Mn.b / 2 inside the cell edge.
-RAIL_VIA_CENTRE = rule("Mn.b") // 2 + rule("Mn.c") + VIA // 2
-
-
 @dataclass
 class Column:
     kind: str       # "sd" or "gate"
@@ -112,43 +108,40 @@ def poly_contact(cell, x, y, net, trunk_half):
     cell.add("Metal1", x - cap, y - trunk_half, x + cap, y + trunk_half, net)
 
 
-def metal2(cell, x, y0, y1, net):
-    """A vertical Metal2 wire between two via centres, with end caps and the minimum area."""
+def metal2_extent(y0, y1):
+    """Bottom and top of a vertical Metal2 wire between two via centres, with end caps and the minimum area."""
     low, high = min(y0, y1), max(y0, y1)
     low -= VIA // 2 + rule("Mn.c1")
     high += VIA // 2 + rule("Mn.c1")
-    half = rule("Mn.a") // 2
     shortest = tech.snap(-(-rule("Mn.d") // rule("Mn.a")))
     if high - low < shortest:
         grow = tech.snap((shortest - (high - low) + 1) // 2)
         low, high = low - grow, high + grow
+    return low, high
+
+
+def metal2(cell, x, y0, y1, net):
+    low, high = metal2_extent(y0, y1)
+    half = rule("Mn.a") // 2
     cell.add("Metal2", x - half, low, x + half, high, net)
 
 
-def rail_via(cell, x, y_pad, net):
-    """Metal2 from a S/D pad to the rail of its net, VSS below or VDD above.
+def rail_drop(cell, x, y_pad, y_via, net):
+    """Metal2 from a S/D pad to a Via1 at y_via, and a Metal1 tab from that via to the rail.
 
-    The Via1 on the rail keeps V1.b from its mirror image in the next row, so it
-    stands partly off the rail on a Metal1 tab, and its Metal2 is widened so that
-    the sides take the end-cap enclosure while the outer end keeps Mn.b.
+    The via stays on a channel track rather than beside the rail, because a power grid
+    drops its via stacks onto the rails at any x, before our cells are placed, and our
+    cut and Metal2 must clear them wherever they land.
     """
     half = VIA // 2
-    reach = RAIL_VIA_CENTRE
-    y = reach if net == "VSS" else cell.height - reach
-    cell.add("Via1", x - half, y - half, x + half, y + half, net)
     wide = half + rule("V1.c1")
     if net == "VSS":
-        cell.add("Metal1", x - wide, 0, x + wide, y + half + rule("V1.c"), net)
-        cell.add("Metal2", x - wide, y - half - rule("Mn.c"), x + wide, y + half + rule("Mn.c1"), net)
+        cell.add("Metal1", x - wide, 0, x + wide, y_via + half + rule("V1.c"), net)
     else:
-        cell.add("Metal1", x - wide, y - half - rule("V1.c"), x + wide, cell.height, net)
-        cell.add("Metal2", x - wide, y - half - rule("Mn.c1"), x + wide, y + half + rule("Mn.c"), net)
+        cell.add("Metal1", x - wide, y_via - half - rule("V1.c"), x + wide, cell.height, net)
+    via1(cell, x, y_via, net, pad=False)
     via1(cell, x, y_pad, net)
-    if net == "VSS":
-        low, high = y - half - rule("Mn.c"), y_pad + half + rule("Mn.c1")
-    else:
-        low, high = y_pad - half - rule("Mn.c1"), y + half + rule("Mn.c")
-    cell.add("Metal2", x - rule("Mn.a") // 2, low, x + rule("Mn.a") // 2, high, net)
+    metal2(cell, x, y_pad, y_via, net)
 
 
 def rail_strap(cell, x, y, net, to_top):

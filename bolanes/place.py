@@ -142,8 +142,15 @@ def sdmlp(subcircuit):
     pmos_y0 = PMOS_TOP - pmos_width
     pre_strip = devices.strip(cell, nbl_x1 + PMOS_GAP, pmos_y0, pre_width, [d3, g3, None, g4, "VSS", g10, None, g9, d9])
 
+    # VSS tie for the pre-discharge pairs, one Metal2 pitch right of their last column
+    tie_x = tech.snap(pre_strip.columns[-1].x + rule("Mn.a") + rule("Mn.b"))
+    tie_y = NMOS_BOTTOM + nmos_width // 2
+    devices.rail_strap(cell, tie_x, tie_y, "VSS", to_top=False)
+    cell.add("Metal1", tie_x - devices.PAD_HALF_X, tie_y - devices.PAD_HALF_Y, tie_x + devices.PAD_HALF_X, tie_y + devices.PAD_HALF_Y, "VSS")
+
     # restoring buffers, NMOS under PMOS on shared gate columns
-    buffer_x0 = max(pre_strip.x1 + rule("Act.b"), nbl_x1 + rule("NBL.e"))
+    tie_clearance = 2 * devices.PAD_HALF_X + rule("M1.b") - (rule("Cnt.c") + devices.CONTACT // 2)
+    buffer_x0 = max(pre_strip.x1 + rule("Act.b"), nbl_x1 + rule("NBL.e"), tie_x + tie_clearance)
     strips = {}
     for rail, order in (("T", 1), ("F", -1)):
         n1, p1, n2, p2 = buffers[rail]
@@ -182,7 +189,8 @@ def sdmlp(subcircuit):
         if column.kind == "gate":
             bottom.connect(column.net, column.x, pre_strip.y0 - rule("Gat.c"), "poly")
         elif column.net == "VSS":
-            devices.rail_via(cell, column.x, pre_strip.centre, "VSS")
+            top.connect("VSS", column.x, pre_strip.centre, "m2")
+            top.connect("VSS", tie_x, tie_y, "m2")
         elif column.contacted:
             bottom.connect(column.net, column.x, pre_strip.centre, "m2")
     for nstrip, pstrip in strips.values():
@@ -195,10 +203,14 @@ def sdmlp(subcircuit):
                     top.connect(ncolumn.net, ncolumn.x, pstrip.y1 + rule("Gat.c"), "poly")
             elif ncolumn.net == "VSS":
                 devices.rail_strap(cell, ncolumn.x, nstrip.centre, "VSS", to_top=False)
-                devices.rail_via(cell, pcolumn.x, pstrip.centre, "VDD")
+                devices.rail_drop(cell, pcolumn.x, pstrip.centre, TOP_TRACKS[-1], "VDD")
+            elif ncolumn.net in OUTPUTS:
+                devices.via1(cell, ncolumn.x, nstrip.centre, ncolumn.net)
+                devices.via1(cell, pcolumn.x, pstrip.centre, ncolumn.net)
+                devices.metal2(cell, ncolumn.x, nstrip.centre, pstrip.centre, ncolumn.net)
             else:
-                top.connect(ncolumn.net, ncolumn.x, nstrip.centre, "m2", length(ncolumn.net))
-                top.connect(ncolumn.net, ncolumn.x, pstrip.centre, "m2", length(ncolumn.net))
+                top.connect(ncolumn.net, ncolumn.x, nstrip.centre, "m2")
+                top.connect(ncolumn.net, ncolumn.x, pstrip.centre, "m2")
     bottom.route(cell)
     top.route(cell)
 
@@ -209,11 +221,11 @@ def sdmlp(subcircuit):
         direction = "INPUT" if net in INPUTS else "OUTPUT" if net in OUTPUTS else None
         if direction is None:
             raise LayoutError(f"{subcircuit.name}: port {net} has no known direction")
-        trunks = [rect for rect in cell.shapes("Metal1", net) if rect.x1 - rect.x0 >= PIN_LENGTH]
-        if not trunks:
-            raise LayoutError(f"{subcircuit.name}: pin {net} has no trunk to label")
-        trunk = trunks[0]
+        shapes = cell.shapes("Metal1", net)
+        if not shapes:
+            raise LayoutError(f"{subcircuit.name}: pin {net} has no Metal1 to label")
+        widest = max(shapes, key=lambda rect: rect.x1 - rect.x0)
         cell.pin(net, direction)
-        cell.label(net, (trunk.x0 + trunk.x1) // 2, (trunk.y0 + trunk.y1) // 2)
+        cell.label(net, (widest.x0 + widest.x1) // 2, (widest.y0 + widest.y1) // 2)
     cell.pins = {net: cell.pins[net] for net in subcircuit.ports}
     return cell

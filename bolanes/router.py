@@ -63,6 +63,7 @@ class Channel:
 
     def route(self, cell):
         self._check_columns()
+        self._check_drawn_metal2(cell)
         blocked = {y: self._blocked(cell, y) for y in self.tracks}
         waiting = sorted(self.nets.values(), key=lambda net: net.span[0])
         for y in self.tracks:
@@ -93,6 +94,20 @@ class Channel:
         for (x0, a), (x1, b) in zip(m2, m2[1:]):
             if a != b and x1 - x0 < rule("Mn.a") + rule("Mn.b"):
                 raise RouteError(f"{self.name}: Metal2 branches of {a} and {b} are {x1 - x0} nm apart")
+
+    def _check_drawn_metal2(self, cell):
+        """Metal2 branches keep Mn.b from Metal2 drawn before this channel, on whichever track they land."""
+        reach = rule("Mn.a") // 2 + rule("Mn.b")
+        for net in self.nets.values():
+            for terminal in net.terminals:
+                if terminal.layer != "m2":
+                    continue
+                extents = [devices.metal2_extent(terminal.y, y) for y in self.tracks]
+                y0 = min(low for low, _ in extents) - rule("Mn.b")
+                y1 = max(high for _, high in extents) + rule("Mn.b")
+                for rect in cell.shapes("Metal2"):
+                    if rect.net != net.name and rect.x0 - reach < terminal.x < rect.x1 + reach and rect.y0 < y1 and y0 < rect.y1:
+                        raise RouteError(f"{self.name}: Metal2 branch of {net.name} at x = {terminal.x} nm meets the Metal2 of {rect.net}")
 
     def _blocked(self, cell, y):
         """Intervals where a trunk on track y would meet Metal1, and where a poly contact would meet Activ."""

@@ -274,6 +274,30 @@ def test_metal1_obstacle_pushes_the_trunk_up(space, track):
     assert any(rect.y0 == track - TRUNK_HALF for rect in cell.shapes("Metal1", "P"))
 
 
+@pytest.mark.parametrize("space, routes", [(rule("Mn.b"), True), (rule("Mn.b") - 5, False)])
+def test_metal2_branch_keeps_mn_b_from_drawn_metal2(space, routes):
+    # a strap drawn before routing, 0.2 um wide, whose right edge is `space` from the branch wire
+    edge = 1500 - rule("Mn.a") // 2 - space
+    obstacle = ("Metal2", edge - rule("Mn.a"), 500, edge, 2400)
+    if routes:
+        route(("P", 1500, 2600, "m2"), obstacles=[obstacle])
+    else:
+        with pytest.raises(RouteError, match="Metal2 branch of P at x = 1500 nm meets the Metal2 of OBSTACLE"):
+            route(("P", 1500, 2600, "m2"), obstacles=[obstacle])
+
+
+@pytest.mark.parametrize("space, routes", [(rule("Mn.b"), True), (rule("Mn.b") - 5, False)])
+def test_metal2_branch_keeps_mn_b_below_its_lowest_via(space, routes):
+    # a strap in the branch's own column, ending `space` below the end cap of a via on the lowest track
+    top = 1000 - rule("V1.a") // 2 - rule("Mn.c1") - space
+    obstacle = ("Metal2", 1400, 100, 1600, top)
+    if routes:
+        route(("P", 1500, 2600, "m2"), obstacles=[obstacle])
+    else:
+        with pytest.raises(RouteError, match="meets the Metal2 of OBSTACLE"):
+            route(("P", 1500, 2600, "m2"), obstacles=[obstacle])
+
+
 @pytest.mark.parametrize("space, track", [(rule("Cnt.e"), 1000), (rule("Cnt.e") - 5, 2000)])
 def test_poly_contact_keeps_cnt_e_from_activ(space, track):
     top = 1000 - rule("Cnt.a") // 2 - space
@@ -371,11 +395,12 @@ def test_lef_matches_the_cell(cells, tmp_path, name):
     assert size == (cell.width, ROW_HEIGHT)
     assert pins == subcircuit.ports
 
-    for metal in ("Metal1", "Metal2"):
+    for metal in ("Metal1", "Via1", "Metal2"):
         drawn = cell.shapes(metal)
         assert drawn
         for rect in drawn:
-            assert box(rect) in shapes.get((rect.net, metal), set()) | shapes.get(("OBS", metal), set()), rect
+            section = rect.net if rect.net in pins else "OBS"
+            assert box(rect) in shapes.get((section, metal), set()), rect
     for (section, metal), boxes in shapes.items():
         owners = [rect for rect in cell.shapes(metal) if section == "OBS" or rect.net == section]
         assert boxes <= {box(rect) for rect in owners}, (section, metal)
@@ -406,3 +431,31 @@ def test_lef_is_byte_identical_on_rebuild(rebuilt, name):
 def test_gds_is_byte_identical_on_rebuild(rebuilt, name):
     first, second = (out / "gds" / f"{name}.gds" for out in rebuilt)
     assert first.read_bytes() == second.read_bytes()
+
+
+# power grid clearance
+# A power grid drops Via1 stacks onto each rail at any x, with a cut row on the rail's centre
+# line and Metal2 pads up to the rail's height. Our cuts and Metal2 keep V1.b and Mn.b from
+# such a stack, so no placement under a stripe can break the kit's deck.
+GRID_CUT_HALF = rule("V1.a") // 2
+GRID_PAD_HALF = tech.RAIL_HALF
+
+
+def rail_clearance(rect):
+    return min(rect.y0, ROW_HEIGHT - rect.y1)
+
+
+@pytest.mark.parametrize("name", schematic.CELLS)
+def test_via1_clears_a_power_grid_cut_row(cells, name):
+    _, cell = cells[name]
+    cuts = cell.shapes("Via1")
+    assert cuts
+    for cut in cuts:
+        assert rail_clearance(cut) >= GRID_CUT_HALF + rule("V1.b"), cut
+
+
+@pytest.mark.parametrize("name", schematic.CELLS)
+def test_metal2_clears_a_power_grid_pad(cells, name):
+    _, cell = cells[name]
+    for rect in cell.shapes("Metal2"):
+        assert rail_clearance(rect) >= GRID_PAD_HALF + rule("Mn.b"), rect
