@@ -9,8 +9,20 @@ import gdstk
 from . import tech
 
 
+# Layers that a router sees, bottom up, and the pin purpose of each drawn layer
+LEF_LAYERS = ("Metal1", "Via1", "Metal2")
+PIN_PURPOSE = {"Metal1": "Metal1.pin", "Metal2": "Metal2.pin"}
+
+
 class LayoutError(Exception):
     pass
+
+
+def unique(rects):
+    seen = {}
+    for rect in rects:
+        seen.setdefault((rect.x0, rect.y0, rect.x1, rect.y1), rect)
+    return list(seen.values())
 
 
 @dataclass(frozen=True)
@@ -84,22 +96,31 @@ class Cell:
             layer, datatype = tech.LAYERS[rect.layer]
             top.add(gdstk.rectangle((rect.x0 / 1000, rect.y0 / 1000), (rect.x1 / 1000, rect.y1 / 1000), layer=layer, datatype=datatype))
         text_layer, text_type = tech.LAYERS["Metal1.text"]
-        pin_layer, pin_type = tech.LAYERS["Metal1.pin"]
         for net, x, y in self.labels:
             top.add(gdstk.Label(net, (x / 1000, y / 1000), layer=text_layer, texttype=text_type))
         for net in self.pins:
-            for rect in self.pin_shapes(net):
-                top.add(gdstk.rectangle((rect.x0 / 1000, rect.y0 / 1000), (rect.x1 / 1000, rect.y1 / 1000), layer=pin_layer, datatype=pin_type))
+            for layer_name, shapes in self.pin_shapes(net).items():
+                if layer_name not in PIN_PURPOSE:
+                    continue
+                pin_layer, pin_type = tech.LAYERS[PIN_PURPOSE[layer_name]]
+                for rect in shapes:
+                    top.add(gdstk.rectangle((rect.x0 / 1000, rect.y0 / 1000), (rect.x1 / 1000, rect.y1 / 1000), layer=pin_layer, datatype=pin_type))
         path = pathlib.Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)
         # A fixed timestamp keeps rebuilt GDS byte-identical.
         library.write_gds(str(path), timestamp=datetime.datetime(1970, 1, 1))
 
     def pin_shapes(self, net):
-        shapes = self.shapes("Metal1", net)
-        if not shapes:
+        """{layer: shapes} of a pin's net on the routing layers, each shape once.
+
+        A Metal2 strap and its Via1 belong to the pin they are tied to. Published as an
+        obstruction, a strap hides the Metal1 beneath it, and a router that cannot see the
+        cut drops its own Via1 too close to it.
+        """
+        found = {layer: unique(self.shapes(layer, net)) for layer in LEF_LAYERS}
+        if not found["Metal1"]:
             raise LayoutError(f"{self.name}: pin {net} has no Metal1")
-        return shapes
+        return {layer: shapes for layer, shapes in found.items() if shapes}
 
     def lef(self, path):
         um = lambda value: f"{value / 1000:.3f}".rstrip("0").rstrip(".") if value % 1000 else str(value // 1000)
@@ -121,11 +142,12 @@ class Cell:
             lines += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
             if use in ("POWER", "GROUND"):
                 lines.append("    SHAPE ABUTMENT ;")
-            lines += ["    PORT", "      LAYER Metal1 ;"]
-            lines += [rect(r) for r in self.pin_shapes(net)]
+            lines.append("    PORT")
+            for layer, shapes in self.pin_shapes(net).items():
+                lines.append(f"      LAYER {layer} ;")
+                lines += [rect(r) for r in shapes]
             lines += ["    END", f"  END {net}"]
-        obstructions = {"Metal1": [r for r in self.shapes("Metal1") if r.net not in self.pins],
-                        "Metal2": self.shapes("Metal2")}
+        obstructions = {layer: unique(r for r in self.shapes(layer) if r.net not in self.pins) for layer in LEF_LAYERS}
         if any(obstructions.values()):
             lines.append("  OBS")
             for layer, shapes in obstructions.items():

@@ -12,6 +12,7 @@ LAYERS = {
     "Metal1.pin": (8, 2),
     "Metal1.text": (8, 25),
     "Metal2": (10, 0),
+    "Metal2.pin": (10, 2),
     "pSD": (14, 0),
     "Via1": (19, 0),
     "NWell": (31, 0),
