@@ -2,15 +2,16 @@ CONFIG := signoff/bolanes.toml
 CELLS := sdmlp_and2_1 sdmlp_xor2_1
 CORNERS := tt ss
 
-.PHONY: all deps schematic layout build-views extract benches views check clean
+.PHONY: all deps schematic layout build-views extract benches block views check clean
 
-all: benches
+all: benches block
 	@echo
 	@echo "layouts              build/gds/CELL.gds"
 	@echo "abstracts            build/lef/CELL.lef"
 	@echo "Liberty and Verilog  build/lib, build/verilog"
 	@echo "extracted netlists   build/extracted/CELL.spice"
 	@echo "bench tables         build/sim/CELL-CORNER/spec/table.md and values.csv, log in build/sim/CELL-CORNER.txt"
+	@echo "routed block         $(BLOCK_RESULTS)/6_final.gds and 6_final.odb, pair report in block/pair_capacitance.txt"
 
 deps: build/.deps
 
@@ -37,7 +38,8 @@ extract: layout
 BENCH_ROWS := margin
 
 benches: build-views extract
-	@status=0; \
+	@mkdir -p build/sim; \
+	status=0; \
 	for cell in $(CELLS); do \
 		for corner in $(CORNERS); do \
 			out=build/sim/$$cell-$$corner; \
@@ -51,14 +53,40 @@ benches: build-views extract
 	done; \
 	exit $$status
 
+# The routed block. ORFS's own make does not track our files, so we keep a digest of every
+# input beside the results and run the whole flow afresh in build/block when it changes.
+# The GDS counts by content, because `make layout` rewrites it on every call.
+BLOCK_RESULTS := build/block/results/ihp-sg13g2/bolanes_block/base
+BLOCK_INPUTS = block/bolanes_block.v block/config.mk block/constraint.sdc block/adjacent_rows.tcl \
+	$(wildcard lef/*.lef) $(wildcard lib/*.lib) $(wildcard build/gds/*.gds)
+# The flow runs on two threads on every machine, as on CI's smaller ones, so that no result
+# depends on the machine.
+BLOCK_THREADS := 2
+
+block: layout
+	@python3 block/netlist.py
+	@digest=$$(sha256sum $(BLOCK_INPUTS) | sha256sum | cut -d" " -f1); \
+	if [ -f $(BLOCK_RESULTS)/6_final.gds ] && [ "$$(cat build/block/inputs.sha256 2>/dev/null)" = "$$digest" ]; then \
+		echo "block: build/block is up to date"; \
+	else \
+		rm -rf build/block && mkdir -p build/block && \
+		echo "block: OpenROAD-flow-scripts into build/block, log in build/block/flow.txt" && \
+		( cd build/block && $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+			WORK_HOME=$(CURDIR)/build/block NUM_CORES=$(BLOCK_THREADS) > flow.txt 2>&1 ) \
+			|| { tail -40 build/block/flow.txt; exit 1; }; \
+		echo "$$digest" > build/block/inputs.sha256; \
+	fi
+	python3 block/pair_capacitance.py
+
 views: build-views
 	mkdir -p lef lib verilog
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
-check: build-views extract
+check: build-views extract block
 	python3 -m pytest -q tests
+	python3 -m bolanes.pinaccess $(CELLS:%=build/lef/%.lef)
 	signoff run $(CONFIG)
 
 clean:

@@ -27,13 +27,13 @@ to a full-swing output, because in SG13G2 both internal levels are degraded.
    * - sdmlp_and2_1
      - Y = A & B
      - A, B, B
-     - 27 sites, 12.96 um
-     - 48.99 um2
+     - 28 sites, 13.44 um
+     - 50.80 um2
    * - sdmlp_xor2_1
      - Y = A ^ B
      - A_N, A, B
-     - 27 sites, 12.96 um
-     - 48.99 um2
+     - 28 sites, 13.44 um
+     - 50.80 um2
 
 The false rail takes the complements (Ip1bar, Ip2bar) on the same select pair, S on its
 first pass device and S_N on its second. Both cells share one placement and differ only
@@ -78,8 +78,13 @@ Pins
      - supply
      - Metal1 rails, 0.44 um wide on the horizontal edges, shared with the kit cells
 
-Signal pins are Metal1 trunks at least 0.6 um long. In the spacer both rails of every pair
-are low, and in evaluation exactly one rail of each pair rises. The Verilog and Liberty
+The input pins are Metal1 trunks on the channel tracks, at least 0.6 um long, and the
+outputs are Metal2 straps that join the drain pads of the second inverter. Each pin in the
+LEF carries all of its net's Metal1, Via1 and Metal2, because a router needs both. Our
+Metal2 straps sit over most of the Metal1, and listed as obstructions they would leave the
+router no room for a via of its own. Without the cuts in the LEF, the router drops a Via1
+0.12 to 0.14 um from one of ours. In the spacer both rails of every pair are low, and in
+evaluation exactly one rail of each pair rises. The Verilog and Liberty
 functions are in the multiplexer form the transistors implement, for AND2 `Y = (B & A) |
 (B_N & B)`, and signoff's logic check drives only the spacer and the complementary states
 through the configuration's `legal` key.
@@ -115,11 +120,14 @@ All numbers below are in um from the cell's lower left corner.
    * - pre-discharge PMOS
      - x 7.14 to 9.48, y 2.06 to 2.56
      - no P+ Activ over nBuLay (R1)
+   * - VSS tie of the pre-discharge pairs
+     - x 9.74, Via1 at y 0.64
+     - Mn.b from the last pre-discharge strap, and clear of the power grid, see below
    * - buffer NMOS
-     - x 9.69 to 12.54, y 0.48 to 0.80
-     - NBL.e, 2.85 from the nBuLay block
+     - x 10.08 to 12.93, y 0.48 to 0.80
+     - NBL.e, 3.24 from the nBuLay block
    * - buffer PMOS
-     - x 9.69 to 12.54, y 2.06 to 2.56
+     - x 10.08 to 12.93, y 2.06 to 2.56
      - 0.19 below the band
 
 The island strip holds, left to right, its ptap (tied to VSS by a Metal1 strap to the
@@ -148,7 +156,43 @@ meet through a 0.48 um neck of NWell over nBuLay, under nmosi.d's 0.62 um. And
 sg13g2_dfrbp_1 in the row above an SDMLp cell gives NBL.b notches at 6 of 29 offsets in
 each flip. `studies/nbulay_offsets.txt` lists the offsets; it comes from `$PYTHON_EXE
 studies/nbulay_offsets.py`, which lays every offset and flip against the kit cells of
-`library.abuts` and runs the kit's DRC deck on them.
+`library.abuts` and runs the kit's DRC deck on them. Its printout is from the 27-site cells,
+before the power grid change below added a site on the right. The island block, the band and
+the side NWell did not move relative to either edge, so we expect the same two failures,
+with the one-site overlap now at an offset of 27 sites, but the study has not been run on
+the 28-site cells.
+
+Power grid clearance
+--------------------
+
+A power grid reaches the rails of a row through via stacks that it drops wherever a stripe
+crosses them. The platform's grid does it at floorplan, before any cell is placed, with a
+row of Via1 cuts on each rail's centre line and a Metal2 pad 0.29 um tall. The first routed
+block put such a stack onto the VSS rail of one of our cells, next to the Via1 that then
+took the pre-discharge pairs to the rail, and the kit's deck found V1.b and M2.a there. No
+obstruction in our LEF can steer a grid that is drawn before placement, so the cell keeps
+clear of any stack at any x, as the kit's cells do by having no Via1 or Metal2 near a rail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - layer
+     - nearest to a rail's centre line
+     - rule
+   * - Via1
+     - 0.315 um, a cut row on the centre line plus V1.b
+     - V1.b
+   * - Metal2
+     - 0.43 um, a pad as tall as the 0.44 um rail plus Mn.b
+     - Mn.b
+
+Three connections change for it. The buffer PMOS reach VDD through a Via1 on the top
+track, with a Metal1 tab from there to the rail. The outputs need no trunk, because a
+Metal2 strap joins their drain pads, which leaves the top track free for those tabs. And
+the pre-discharge pairs reach VSS through a short trunk in the top channel, a Metal2 strap
+down to a tie column right of their strip, and a Metal1 finger from that column to the
+rail. The tie costs one site, so both cells grew from 27 to 28 sites.
+tests/test_layout.py holds both distances for every generated cell.
 
 Wiring
 ------
@@ -171,13 +215,12 @@ than reaching for another layer.
      - B, B_N, X, X_N
    * - top, above the island and the PMOS rows
      - 2.79, 3.18
-     - A, A_N, Z, Z_N, Y, Y_N
+     - A, A_N, VSS, Z, Z_N
 
-The track pitch is 0.39 um. The lowest track clears the Metal1 tab of the rail vias and
-M1.e from the wide VSS rail, and the top track keeps M1.e from the VDD rail. Rail vias sit
-0.21 um inside the cell edge so that they keep V1.b and M2.b from their mirror image in
-the next row. Pair matching of X with X_N and Y with Y_N comes with the next issue; today
-the X trunk is 6.96 um and the X_N trunk 7.47 um long.
+The track pitch is 0.39 um. The lowest track keeps M1.e from the wide VSS rail, and the
+top track keeps M1.e from the VDD rail and carries the VDD tabs of the buffers. Pair
+matching of X with X_N and Y with Y_N comes with a later issue. Today the X trunk is
+7.35 um and the X_N trunk 7.86 um long.
 
 Corners
 -------
@@ -226,27 +269,27 @@ INV1's points, and the specification asks for at least 40 mV.
      - INV1 gain -1 points (V)
    * - sdmlp_and2_1
      - tt
-     - 91.6
-     - 91.6, 154.7
-     - 1.004, 0.545
+     - 89.6
+     - 89.6, 153.7
+     - 1.003, 0.545
      - 0.637, 0.849
    * - sdmlp_and2_1
      - ss
-     - 56.9
-     - 56.9, 92.4
-     - 0.860, 0.528
+     - 54.7
+     - 54.7, 91.4
+     - 0.859, 0.527
      - 0.585, 0.767
    * - sdmlp_xor2_1
      - tt
-     - 91.3
-     - 91.3, 150.2
-     - 0.999, 0.546
+     - 89.2
+     - 89.2, 149.5
+     - 0.998, 0.546
      - 0.637, 0.849
    * - sdmlp_xor2_1
      - ss
-     - 54.8
-     - 54.8, 87.2
-     - 0.854, 0.531
+     - 53.8
+     - 53.8, 86.2
+     - 0.853, 0.530
      - 0.585, 0.767
 
 These come from `signoff sim signoff/bolanes.toml CELL --corner CORNER` on the extracted
@@ -257,11 +300,115 @@ as its netlist), because the node now shares charge with the
 wiring and the MID diffusion. The plan's schematic study gave 119 mV and 87 mV on the low
 side.
 
+Routed block
+------------
+
+The block shows that the cells work in a real flow. `block/netlist.py` writes
+`block/bolanes_block.v` from `[library].cells` of the signoff configuration, so every cell
+we list is in it. Eight single-rail inputs become dual-rail pairs in kit cells,
+sg13g2_nor2b_1 for the true rail and sg13g2_nor2_1 for the false rail, and both hold their
+rail low while `pre` is asserted, which starts the spacer wave. Chains of four stages follow,
+four of them or one per listed cell if there are more, with the listed cells taken in turn.
+Each stage's Y pair drives the next stage's first input pair, the other pairs come from the
+converted inputs, and sg13g2_dfrbp_1 flip-flops capture both rails of each last stage.
+
+`make block` runs OpenROAD-flow-scripts on it into `build/block`.
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - value
+   * - platform
+     - ihp-sg13g2, with its tracks, power grid and fill cells (fill_1, fill_2, decap_4, decap_8)
+   * - libraries
+     - the kit's typ_1p50V_25C with lib/bolanes_tt.lib, slow_1p35V_125C with lib/bolanes_ss.lib
+   * - die and core
+     - 100 by 100 um, core from 20 to 80 um
+   * - placement density
+     - 0.65
+   * - seed and threads
+     - OR_SEED 7, two threads on every machine
+
+The plan asked for a core of at least 120 um for the platform's power ring. The ring and
+its stripes build on this 60 um core, and the final GDS passes the kit's deck, so we keep
+the smaller block for CI's sake.
+
+`block/adjacent_rows.tcl` places five SDMLp cells before placement, with status FIRM, so
+that every run lays the arrangements we must prove and no later legalisation moves them.
+Rows 4 and 5 share VDD and rows 5 and 6 share VSS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - instance
+     - row
+     - site
+     - orientation
+   * - chain1_stage0, chain1_stage1, chain1_stage2
+     - 4, 5, 6
+     - 8
+     - as the row
+   * - chain2_stage0
+     - 4
+     - 60
+     - as the row
+   * - chain2_stage1
+     - 5
+     - 73, overlapping chain2_stage0 by 15 sites
+     - flipped in x
+
+The run of this commit, `make block`, gave the figures below. Two runs on two threads and
+one on four wrote the same DEF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - instances, fill and decap included
+     - 249
+   * - detailed-route violations
+     - 0
+   * - signoff routed item
+     - both cells used as now drawn, DRC no violation, LVS 984 devices match
+   * - SDMLp pairs in rows sharing VDD, offsets in sites
+     - 9, at -32, -30, -15, -2, 0, 4, 13, 18 and 33
+   * - SDMLp pairs in rows sharing VSS, offsets in sites
+     - 10, at -26, -17, -14, -12, 0, 4, 11, 15, 16 and 26
+   * - sg13g2_dfrbp_1 across VDD from an SDMLp cell, offsets in sites
+     - 5, at 5, 29, 33, 34 and 35
+   * - flow time on two threads
+     - about 2.7 minutes
+
+None of these arrangements is one that the nBuLay study found failing, so the pass says
+nothing yet about them. It holds because the placer chose well, not by a rule.
+
+`block/pair_capacitance.txt` lists the extracted capacitance of every dual-rail pair after
+routing. In this run the largest difference is 1.22 fF, on c2s3 and c2s3_n, and 21 of 24
+pairs differ by more than the 0.15 fF that the specification allows inside a cell, so
+routing between cells undoes far more than any in-cell matching can win. The report sets
+OpenRCX's ground part of each net beside an estimate from the routed wires and the
+technology LEF, and fails when they are more than a factor of 2 apart.
+
+Pin access
+----------
+
+`python3 -m bolanes.pinaccess` reads our LEF, the technology LEF and the platform's
+make_tracks.tcl, and counts, for every signal pin at every Metal2 track phase (7), Metal3
+track phase (8) and flip, the legal Via1 positions on a Metal2 track and the legal Via2
+positions on the pin's own Metal2. It fails when a pin has neither at some placement.
+Both cells pass. A and A_N of sdmlp_and2_1 and A_N of sdmlp_xor2_1 have a single Via2
+position at five of the eight Metal3 phases, and our cuts lie off the 0.06 um grid of the
+track phases, so Via1 access exists only where a track meets one of our own cuts. On the
+abstract that stopped the first block run, the check finds no access for A, A_N, Y and Y_N,
+the pins the router named in DRT-0073.
+
 What is still open
 ------------------
 
-signoff judges drc, abutment, lvs, pex, lef, original, logic, rebuilt and lock, and all of
-them pass for both cells. The Liberty files have pins, functions and area but no timing
+signoff judges drc, abutment, lvs, pex, lef, original, logic, routed, rebuilt and lock,
+and all of them pass for both cells. The Liberty files have pins, functions and area but no timing
 tables, so signoff's liberty and arcs items for these cells wait for the characteriser.
 The variance, skew, toggle and pair rows wait for their benches. The list in
 `signoff/pending` names each of them with its reason, and the specification's rows for the
@@ -276,4 +423,5 @@ Rules the later parts must keep, from a second review of the plan:
 * In the routed block, the VBN port reaches every `_bb` island with no buffer in the net:
   the net is kept out of port buffering and repair, and the final database is checked to
   connect only the port and the VBN pins.
-* The routed block's placement avoids the two nBuLay arrangements above.
+* The routed block's placement avoids the two nBuLay arrangements above, by rule once the
+  floorplan work settles whether one is needed.

@@ -1,8 +1,8 @@
 Design review of the bolanes plan
 =================================
 
-The plan's review gave ten findings, R1 to R10, and a later reading of the plan and the
-specification gave five more cases. This page carries every one of them, what we did about
+The plan's review gave ten findings, R1 to R10, a review of the revised order gave R11 to
+R15, and a later reading of the plan and the specification gave five more cases. This page carries every one of them, what we did about
 it, and the test or signoff item that covers it. A finding whose part is not built yet says
 which step of the plan's order of work brings it.
 
@@ -97,6 +97,66 @@ Findings of the plan's review
        note records CI time, on two cores once per issue that adds runs.
      - the levels bench's 5 ps step; CI time in each closing note
 
+Findings of the review of the revised order and pin rule
+--------------------------------------------------------
+
+The plan changed after a first block run, so that pins must be reachable by OpenROAD and the
+routed block and the nBuLay floorplan come before the other cells. A review of the changed
+parts gave five more findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix, or why none
+     - covered by
+   * - R11
+     - high
+     - Matching pairs by drawn length lengthens the wrong net. In sdmlp_and2_1 the heavier
+       X has the shorter trunk, and a jog moves the gap by only 0.02 to 0.04 fF, because
+       crossings cause most of it.
+     - Matching targets extracted capacitance. The router mirrors each pair's crossings
+       where it can and then trims against `signoff extract`.
+     - not yet covered, plan step 4 (pair matching and the pair bench). The routed block's
+       report, block/pair_capacitance.txt, already lists every pair after routing.
+   * - R12
+     - high
+     - A rail fault drawn before matching is cancelled by it, because the matching pass
+       lengthens X_N by as much.
+     - Pair matching comes before the study benches, and the rail_lengthened detour is added
+       after the matching pass and sized on the matched cell.
+     - not yet covered, plan step 5 (sensitivity run and the rail_lengthened fault)
+   * - R13
+     - high
+     - A cell moved after placement to dodge a forbidden arrangement is moved again, when the
+       flow legalises in CTS and global route and then inserts fill and decap cells.
+     - The block places its SDMLp cells in adjacent rows at floorplan with status FIRM, so
+       no later step moves them, and signoff's DRC runs on the final GDS, with the flow's
+       decap_4, decap_8, fill_1 and fill_2 cells in it. A rule for the placer and a check on
+       the final database come with the floorplan issue if the study needs them.
+     - signoff routed item (DRC of the final GDS); the arrangement check on the final
+       database is not yet covered, next issue (SDMLp rows clean beside every kit cell)
+   * - R14
+     - medium
+     - Nothing in CI guards the floorplan's robustness. `library.abuts` lacks the kit
+       flip-flops where a random draw found NBL.b, and a full sweep of the kit costs about
+       250 core-minutes.
+     - `library.abuts` names every kit cell the study flags, and a digest test ties the
+       study's printout to the drawn geometry.
+     - not yet covered, next issue (SDMLp rows clean beside every kit cell)
+   * - R15
+     - medium
+     - The platform's Metal2 tracks are 0.42 um apart and sites 0.48 um, so a cell meets seven
+       track phases, and a pin that passes at one can fail at another.
+     - Every pin publishes its Metal2 strap and Via1 cuts, and bolanes/pinaccess.py counts
+       the legal Via1 positions on Metal2 tracks and Via2 positions on Metal3 tracks at
+       every phase and flip. The block keeps the platform's tracks.
+     - `python3 -m bolanes.pinaccess` in `make check` with tests/test_pinaccess.py, and the
+       routed block with zero detailed-route violations (signoff routed item)
+
 Cases from a second review of the plan
 --------------------------------------
 
@@ -116,10 +176,10 @@ the plan as written, and each line below says what we ran to show it.
        B_N to Y_N through the device gated by B_N without waiting for A, so half the
        transitions draw the output peak early and the skew row cannot be met.
      - studies/early_evaluation.py runs the extracted sdmlp_and2_1 at tt with one pair
-       300 ps ahead. With B leading and B = 0, Y_N crosses VDD/2 20 ps before A's edge and
-       the current peaks 13 ps before it; with B = 1 both wait for A. The run also shows
+       300 ps ahead. With B leading and B = 0, Y_N crosses VDD/2 23 ps before A's edge and
+       the current peaks 13 to 18 ps before it; with B = 1 both wait for A. The run also shows
        the mirror case on the return to the spacer: with A returning first and B = 1, the
-       output falls 83 to 87 ps after A. Removing this needs another cell than Table I
+       output falls 81 to 87 ps after A. Removing this needs another cell than Table I
        gives, which we leave to the study benches.
      - still open and listed: tests/test_review_cases.py holds the requirement as an
        expected failure, and the variance_skew rows of both cells stay in
@@ -146,13 +206,13 @@ the plan as written, and each line below says what we ran to show it.
        near 0 V while LVS still passes.
      - The rule is in the routed block's description (doc/design.rst): VBN is kept out of
        buffering and repair, and the final database is checked to join only the port and
-       the VBN pins.
+       the VBN pins. The block exists now, but no `_bb` cell does, so it has no VBN port yet.
      - not built yet: brief:block:routed in signoff/pending carries the case
    * - 4
      - pair_mismatch_ff measures only X/X_N and Y/Y_N, so an input pair 1 fF apart passes.
      - The rule is in the pair bench's description (doc/design.rst): matching and the
        figure cover A/A_N, B/B_N and S/S_N too. studies/input_pair_capacitance.py sums the
-       extracted wiring capacitance: X/X_N differs by 0.70 fF in AND2 and 0.64 fF in XOR2,
+       extracted wiring capacitance: X/X_N differs by 0.62 fF in AND2 and 0.56 fF in XOR2,
        and XOR2's A/A_N by 0.21 fF, all past the 0.15 fF bound, before any matching.
      - not built yet: brief:router:pair_matching and the pair rows in signoff/pending
    * - 5

@@ -1,0 +1,34 @@
+# Column one stacks three cells at one x, so they meet across VDD and then across VSS.
+# Column two overlaps by 15 of 28 sites across VDD, and its upper cell is flipped in x.
+set placements {
+  {chain1_stage0 4  8 0}
+  {chain1_stage1 5  8 0}
+  {chain1_stage2 6  8 0}
+  {chain2_stage0 4 60 0}
+  {chain2_stage1 5 73 1}
+}
+
+set block [ord::get_db_block]
+set rows [lsort -command {apply {{a b} {expr {[lindex [$a getOrigin] 1] - [lindex [$b getOrigin] 1]}}}} [$block getRows]]
+
+foreach placement $placements {
+  lassign $placement name row_index site flipped
+  set instance [$block findInst $name]
+  if { $instance == "NULL" } {
+    error "adjacent_rows: no instance $name in the netlist"
+  }
+  set row [lindex $rows $row_index]
+  if { $row == "" } {
+    error "adjacent_rows: the core has no row $row_index"
+  }
+  lassign [$row getOrigin] row_x row_y
+  set site_width [[$row getSite] getWidth]
+  set orient [$row getOrient]
+  if { $flipped } {
+    set orient [dict get {R0 MY MX R180} $orient]
+  }
+  place_inst -name $name \
+    -location [list [ord::dbu_to_microns [expr {$row_x + $site * $site_width}]] [ord::dbu_to_microns $row_y]] \
+    -orientation $orient -status FIRM
+  puts "adjacent_rows: $name in row $row_index at site $site, $orient"
+}

@@ -1,0 +1,29 @@
+BOLANES := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
+KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+
+export DESIGN_NAME = bolanes_block
+export DESIGN_NICKNAME = bolanes_block
+export PLATFORM = ihp-sg13g2
+
+export VERILOG_FILES = $(BOLANES)/block/bolanes_block.v
+export SDC_FILE = $(BOLANES)/block/constraint.sdc
+
+# The library is signed off at the kit's 1.5 V points, so the block is timed there too.
+export LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_typ_1p50V_25C.lib $(BOLANES)/lib/bolanes_tt.lib
+export TYP_LIB_FILES = $(LIB_FILES)
+export SLOW_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_slow_1p35V_125C.lib $(BOLANES)/lib/bolanes_ss.lib
+export FAST_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_fast_1p65V_m40C.lib
+export PWR_NETS_VOLTAGES = VDD 1.5
+
+export ADDITIONAL_LEFS = $(sort $(wildcard $(BOLANES)/lef/*.lef))
+export ADDITIONAL_GDS = $(sort $(wildcard $(BOLANES)/build/gds/*.gds))
+
+export DIE_AREA = 0 0 100 100
+export CORE_AREA = 20 20 80 80
+export PLACE_DENSITY = 0.65
+
+# Some SDMLp cells go into adjacent rows before placement, at offsets that the nBuLay study
+# found clean, so that every run lays the arrangements we must prove.
+export POST_FLOORPLAN_TCL = $(BOLANES)/block/adjacent_rows.tcl
+
+export OR_SEED = 7

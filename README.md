@@ -24,7 +24,9 @@ make check
 `make` installs the Python packages of `requirements.txt` (gdstk and pytest), writes the
 schematics from Table I of the SDMLp paper, draws every cell, writes the Liberty and
 Verilog views, extracts the layouts with `signoff extract` and runs each cell's bench at
-the tt and ss corners with `signoff sim`. It ends by printing where the results are.
+the tt and ss corners with `signoff sim`. It then places and routes a small block that
+uses every cell with OpenROAD-flow-scripts, which takes about two minutes, and ends by
+printing where the results are.
 
 | result | where |
 |---|---|
@@ -34,16 +36,53 @@ the tt and ss corners with `signoff sim`. It ends by printing where the results 
 | Liberty and Verilog | `build/lib/bolanes_tt.lib`, `build/lib/bolanes_ss.lib`, `build/verilog/CELL.v` |
 | extracted netlists | `build/extracted/CELL.spice` |
 | bench tables | `build/sim/CELL-CORNER/spec/table.md` and `values.csv`, with each run's deck and log, and the printout in `build/sim/CELL-CORNER.txt` |
+| routed block | `build/block/results/ihp-sg13g2/bolanes_block/base/6_final.gds` and `6_final.odb`, the flow's log in `build/block/flow.txt` |
+| paired nets after routing | `block/pair_capacitance.txt` |
 
 `make check` runs the unit tests with pytest and then `signoff run signoff/bolanes.toml`,
 whose last line is the verdict. It fails when a unit test fails or signoff exits non-zero.
 CI runs the same command through `.ci/run`, which installs what it uses and checks that
 every tool is on PATH first.
 
+`make block` runs only the block. It keeps a digest of its inputs (the netlist, the flow
+configuration, the LEF, Liberty and GDS) and runs the whole flow afresh in `build/block`
+when any of them changed, because the flow's own make does not track our files.
+
 `make views` copies the built LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`.
 These are the committed copies, and sign-off checks that they equal a fresh build, so we
 run it and commit the result after any change that moves a view. `make clean` removes
 `build/`.
+
+## Using the cells in an OpenROAD-flow-scripts design
+
+Run `make` in a clone first, so that `build/gds` holds the layouts, and set `BOLANES` to
+the clone's path. A design for platform ihp-sg13g2 then adds our views beside the kit's
+in its `config.mk`.
+
+```make
+KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+export LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_typ_1p50V_25C.lib $(BOLANES)/lib/bolanes_tt.lib
+export TYP_LIB_FILES = $(LIB_FILES)
+export ADDITIONAL_LEFS = $(wildcard $(BOLANES)/lef/*.lef)
+export ADDITIONAL_GDS = $(wildcard $(BOLANES)/build/gds/*.gds)
+export PWR_NETS_VOLTAGES = VDD 1.5
+```
+
+The cells are signed off at the kit's 1.5 V points only, so the design uses the kit's
+1.5 V Liberty (`sg13g2_stdcell_slow_1p35V_125C.lib` with `lib/bolanes_ss.lib` for the slow
+corner). Synthesis does not map logic onto dual-rail cells, so the design instantiates
+them by name in structural Verilog, with `verilog/CELL.v` as their simulation models. Keep
+the platform's tracks and its power grid: our pins are reached from its Metal2 tracks at
+every site offset, and our cells keep clear of the via stacks that the grid drops onto the
+rails. `block/config.mk` is a complete example.
+
+Three things a user must know today. The Liberty files have functions, pins and areas but
+no timing arcs yet, so static timing sees no delay through our cells. The return to the
+spacer is never timed by STA, and a block budgets it from the benches' spacer figure. And
+two arrangements of SDMLp cells break the kit's deck (doc/design.rst, Floorplan), two of
+our cells in rows that share VDD and overlap by exactly one site, and sg13g2_dfrbp_1 in
+the row above one of our cells at some offsets. The flow does not avoid them by itself,
+so run the kit's DRC on the final GDS.
 
 ## Tools
 
@@ -59,6 +98,8 @@ it drives.
 | KLayout | `klayout` |
 | Yosys | `yosys` |
 | OpenSTA | `sta` |
+| OpenROAD | `openroad` |
+| OpenROAD-flow-scripts, platform ihp-sg13g2 | `$FLOW_HOME` |
 | IHP SG13G2 PDK | `$PDK_ROOT/ihp-sg13g2` |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
