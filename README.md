@@ -74,7 +74,9 @@ corner). Synthesis does not map logic onto dual-rail cells, so the design instan
 them by name in structural Verilog, with `verilog/CELL.v` as their simulation models. Keep
 the platform's tracks and its power grid: our pins are reached from its Metal2 tracks at
 every site offset, and our cells keep clear of the via stacks that the grid drops onto the
-rails. `block/config.mk` is a complete example.
+rails. The platform's grid needs a core of about 60 um or more (a smaller one stops at
+PDN-0185), so a small design sets `DIE_AREA` and `CORE_AREA` as `block/config.mk` does,
+which is a complete example.
 
 Three things a user must know today. The Liberty files have functions, pins and areas but
 no timing arcs yet, so static timing sees no delay through our cells. The return to the
