@@ -53,19 +53,23 @@ benches: build-views extract
 	done; \
 	exit $$status
 
-# The routed block. ORFS's own make does not track our files, so we keep a digest of every
-# input beside the results and run the whole flow afresh in build/block when it changes.
-# The GDS counts by content, because `make layout` rewrites it on every call.
+# The routed block. ORFS's own make does not track our files, so we keep a digest of all
+# the flow reads, ours and the platform's and the kit's, with the tools' versions, and run
+# the whole flow afresh in build/block when it changes. The GDS counts by content, because
+# `make layout` rewrites it on every call. The block reads the views just built, not the
+# committed copies, so that its abstracts always match its layouts.
 BLOCK_RESULTS := build/block/results/ihp-sg13g2/bolanes_block/base
-BLOCK_INPUTS = block/bolanes_block.v block/config.mk block/constraint.sdc block/adjacent_rows.tcl \
-	$(wildcard lef/*.lef) $(wildcard lib/*.lib) $(wildcard build/gds/*.gds)
+BLOCK_INPUTS = Makefile block/bolanes_block.v block/config.mk block/constraint.sdc block/adjacent_rows.tcl \
+	$(wildcard build/lef/*.lef) $(wildcard build/lib/*.lib) $(wildcard build/gds/*.gds) \
+	$(shell find $(FLOW_HOME)/Makefile $(FLOW_HOME)/scripts $(FLOW_HOME)/platforms/ihp-sg13g2 \
+		$(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib -type f 2>/dev/null | sort)
 # The flow runs on two threads on every machine, as on CI's smaller ones, so that no result
 # depends on the machine.
 BLOCK_THREADS := 2
 
-block: layout
+block: build-views
 	@python3 block/netlist.py
-	@digest=$$(sha256sum $(BLOCK_INPUTS) | sha256sum | cut -d" " -f1); \
+	@digest=$$( { sha256sum $(BLOCK_INPUTS); openroad -version; yosys -V; } | sha256sum | cut -d" " -f1); \
 	if [ -f $(BLOCK_RESULTS)/6_final.gds ] && [ "$$(cat build/block/inputs.sha256 2>/dev/null)" = "$$digest" ]; then \
 		echo "block: build/block is up to date"; \
 	else \
@@ -74,8 +78,10 @@ block: layout
 		( cd build/block && $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
 			WORK_HOME=$(CURDIR)/build/block NUM_CORES=$(BLOCK_THREADS) > flow.txt 2>&1 ) \
 			|| { tail -40 build/block/flow.txt; exit 1; }; \
+		python3 block/route_status.py || exit 1; \
 		echo "$$digest" > build/block/inputs.sha256; \
 	fi
+	python3 block/route_status.py
 	python3 block/pair_capacitance.py
 
 views: build-views

@@ -1,11 +1,14 @@
 # Column one stacks three cells at one x, so they meet across VDD and then across VSS.
 # Column two overlaps by 15 of 28 sites across VDD, and its upper cell is flipped in x.
+# The last cell sits under the platform grid's VDD stripe, which crosses the core at
+# x = 70.46 to 72.66 um, so that a grid via stack lands on the rail beside its second VDD tab.
 set placements {
   {chain1_stage0 4  8 0}
   {chain1_stage1 5  8 0}
   {chain1_stage2 6  8 0}
   {chain2_stage0 4 60 0}
   {chain2_stage1 5 73 1}
+  {chain3_stage0 2 82 0}
 }
 
 set block [ord::get_db_block]

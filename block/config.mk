@@ -9,13 +9,14 @@ export VERILOG_FILES = $(BOLANES)/block/bolanes_block.v
 export SDC_FILE = $(BOLANES)/block/constraint.sdc
 
 # The library is signed off at the kit's 1.5 V points, so the block is timed there too.
-export LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_typ_1p50V_25C.lib $(BOLANES)/lib/bolanes_tt.lib
+# It reads the views that make has just built, which the committed ones must equal.
+export LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_typ_1p50V_25C.lib $(BOLANES)/build/lib/bolanes_tt.lib
 export TYP_LIB_FILES = $(LIB_FILES)
-export SLOW_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_slow_1p35V_125C.lib $(BOLANES)/lib/bolanes_ss.lib
+export SLOW_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_slow_1p35V_125C.lib $(BOLANES)/build/lib/bolanes_ss.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_fast_1p65V_m40C.lib
 export PWR_NETS_VOLTAGES = VDD 1.5
 
-export ADDITIONAL_LEFS = $(sort $(wildcard $(BOLANES)/lef/*.lef))
+export ADDITIONAL_LEFS = $(sort $(wildcard $(BOLANES)/build/lef/*.lef))
 export ADDITIONAL_GDS = $(sort $(wildcard $(BOLANES)/build/gds/*.gds))
 
 export DIE_AREA = 0 0 100 100

@@ -18,6 +18,12 @@ class LayoutError(Exception):
     pass
 
 
+def union_area(rects):
+    """Area in nm2 that a set of rectangles covers, each overlap counted once."""
+    polygons = [gdstk.rectangle((r.x0, r.y0), (r.x1, r.y1)) for r in rects]
+    return round(sum(polygon.area() for polygon in gdstk.boolean(polygons, [], "or")))
+
+
 def unique(rects):
     seen = {}
     for rect in rects:
@@ -50,6 +56,8 @@ class Cell:
     rects: list = field(default_factory=list)
     labels: list = field(default_factory=list)
     pins: dict = field(default_factory=dict)
+    gate_area: dict = field(default_factory=dict)        # nm2 of gate under each net's poly
+    diffusion_area: dict = field(default_factory=dict)   # nm2 of each net's contacted S/D
 
     def add(self, layer, x0, y0, x1, y1, net=None):
         rect = Rect(layer, x0, y0, x1, y1, net)
@@ -122,6 +130,23 @@ class Cell:
             raise LayoutError(f"{self.name}: pin {net} has no Metal1")
         return {layer: shapes for layer, shapes in found.items() if shapes}
 
+    def antenna(self, net):
+        """LEF antenna lines of a signal pin, in the kit's order, on each layer that a router can reach it by."""
+        area = lambda nm2: f"{nm2 / 1e6:.4f}"
+        shapes = self.pin_shapes(net)
+        metals = [layer for layer in ("Metal1", "Metal2") if layer in shapes]
+        lines = []
+        for layer in metals:
+            lines.append(f"    ANTENNAPARTIALMETALAREA {area(union_area(shapes[layer]))} LAYER {layer} ;")
+        if "Via1" in shapes:
+            lines.append(f"    ANTENNAPARTIALCUTAREA {area(union_area(shapes['Via1']))} LAYER Via1 ;")
+        if self.diffusion_area.get(net):
+            lines += [f"    ANTENNADIFFAREA {area(self.diffusion_area[net])} LAYER {layer} ;" for layer in metals]
+        if self.gate_area.get(net):
+            lines.append("    ANTENNAMODEL OXIDE1 ;")
+            lines += [f"      ANTENNAGATEAREA {area(self.gate_area[net])} LAYER {layer} ;" for layer in metals]
+        return lines
+
     def lef(self, path):
         um = lambda value: f"{value / 1000:.3f}".rstrip("0").rstrip(".") if value % 1000 else str(value // 1000)
         rect = lambda r: f"        RECT {um(r.x0)} {um(r.y0)} {um(r.x1)} {um(r.y1)} ;"
@@ -142,6 +167,8 @@ class Cell:
             lines += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
             if use in ("POWER", "GROUND"):
                 lines.append("    SHAPE ABUTMENT ;")
+            else:
+                lines += self.antenna(net)
             lines.append("    PORT")
             for layer, shapes in self.pin_shapes(net).items():
                 lines.append(f"      LAYER {layer} ;")

@@ -79,8 +79,10 @@ def strip(cell, x0, y0, width, segments, gate_nets=None):
     for column in columns:
         if column.kind == "gate":
             cell.add("GatPoly", column.x0, y0 - rule("Gat.c"), column.x1, y1 + rule("Gat.c"), column.net)
+            cell.gate_area[column.net] = cell.gate_area.get(column.net, 0) + (column.x1 - column.x0) * width
         elif column.contacted:
             contact(cell, column.x, (y0 + y1) // 2, column.net)
+            cell.diffusion_area[column.net] = cell.diffusion_area.get(column.net, 0) + (column.x1 - column.x0) * width
     return Strip(x0, x, y0, y1, columns)
 
 

@@ -83,7 +83,8 @@ outputs are Metal2 straps that join the drain pads of the second inverter. Each 
 LEF carries all of its net's Metal1, Via1 and Metal2, because a router needs both. Our
 Metal2 straps sit over most of the Metal1, and listed as obstructions they would leave the
 router no room for a via of its own. Without the cuts in the LEF, the router drops a Via1
-0.12 to 0.14 um from one of ours. In the spacer both rails of every pair are low, and in
+0.12 to 0.14 um from one of ours. Each signal pin also lists its gate and diffusion areas
+and its partial metal and cut areas, so that the flow's antenna check sees our nets. In the spacer both rails of every pair are low, and in
 evaluation exactly one rail of each pair rises. The Verilog and Liberty
 functions are in the multiplexer form the transistors implement, for AND2 `Y = (B & A) |
 (B_N & B)`, and signoff's logic check drives only the spacer and the complementary states
@@ -156,11 +157,10 @@ meet through a 0.48 um neck of NWell over nBuLay, under nmosi.d's 0.62 um. And
 sg13g2_dfrbp_1 in the row above an SDMLp cell gives NBL.b notches at 6 of 29 offsets in
 each flip. `studies/nbulay_offsets.txt` lists the offsets; it comes from `$PYTHON_EXE
 studies/nbulay_offsets.py`, which lays every offset and flip against the kit cells of
-`library.abuts` and runs the kit's DRC deck on them. Its printout is from the 27-site cells,
-before the power grid change below added a site on the right. The island block, the band and
-the side NWell did not move relative to either edge, so we expect the same two failures,
-with the one-site overlap now at an offset of 27 sites, but the study has not been run on
-the 28-site cells.
+`library.abuts` and runs the kit's DRC deck on them. The printout is from the 28-site cells
+of this commit (21 minutes on four cores). Against the 27-site cells every failing offset
+between two of our cells moved out by one site, the one-site overlap to 27 sites, because the
+power grid change below added a site on the right.
 
 Power grid clearance
 --------------------
@@ -334,9 +334,10 @@ The plan asked for a core of at least 120 um for the platform's power ring. The 
 its stripes build on this 60 um core, and the final GDS passes the kit's deck, so we keep
 the smaller block for CI's sake.
 
-`block/adjacent_rows.tcl` places five SDMLp cells before placement, with status FIRM, so
+`block/adjacent_rows.tcl` places six SDMLp cells before placement, with status FIRM, so
 that every run lays the arrangements we must prove and no later legalisation moves them.
-Rows 4 and 5 share VDD and rows 5 and 6 share VSS.
+Rows 4 and 5 share VDD and rows 5 and 6 share VSS. The sixth cell sits under the grid's VDD
+stripe, so that a grid via stack lands on its rail beside a VDD tab.
 
 .. list-table::
    :header-rows: 1
@@ -357,9 +358,13 @@ Rows 4 and 5 share VDD and rows 5 and 6 share VSS.
      - 5
      - 73, overlapping chain2_stage0 by 15 sites
      - flipped in x
+   * - chain3_stage0
+     - 2
+     - 82, its second VDD tab under the stripe at x = 70.46 to 72.66 um
+     - as the row
 
-The run of this commit, `make block`, gave the figures below. Two runs on two threads and
-one on four wrote the same DEF.
+The run of this commit, `make block`, gave the figures below. A second run on two threads
+and one on four wrote the same DEF.
 
 .. list-table::
    :header-rows: 1
@@ -367,27 +372,28 @@ one on four wrote the same DEF.
    * - figure
      - value
    * - instances, fill and decap included
-     - 249
+     - 246
    * - detailed-route violations
-     - 0
+     - 0, as block/route_status.py reads the router's report and log
    * - signoff routed item
-     - both cells used as now drawn, DRC no violation, LVS 984 devices match
+     - both cells used as now drawn, DRC no violation, LVS 988 devices match
    * - SDMLp pairs in rows sharing VDD, offsets in sites
-     - 9, at -32, -30, -15, -2, 0, 4, 13, 18 and 33
+     - 8, at -24, -13, -12, -3, 0, 13, 25 and 28
    * - SDMLp pairs in rows sharing VSS, offsets in sites
-     - 10, at -26, -17, -14, -12, 0, 4, 11, 15, 16 and 26
+     - 10, at -33, -28, -13, -10, -6, -1, 0, 15, 19 and 31
    * - sg13g2_dfrbp_1 across VDD from an SDMLp cell, offsets in sites
-     - 5, at 5, 29, 33, 34 and 35
+     - 6, at 16, 22, 28, 40, 42 and 42
    * - flow time on two threads
-     - about 2.7 minutes
+     - about 2 minutes
 
 None of these arrangements is one that the nBuLay study found failing, so the pass says
 nothing yet about them. It holds because the placer chose well, not by a rule.
 
 `block/pair_capacitance.txt` lists the extracted capacitance of every dual-rail pair after
-routing. In this run the largest difference is 1.22 fF, on c2s3 and c2s3_n, and 21 of 24
-pairs differ by more than the 0.15 fF that the specification allows inside a cell, so
-routing between cells undoes far more than any in-cell matching can win. The report sets
+routing. In this run the largest difference is 2.24 fF, on the converter pair d4 and d4_n,
+and 0.90 fF among the pairs that our cells drive (c3s1 and c3s1_n). 19 of 24 pairs differ
+by more than the 0.15 fF that the specification allows inside a cell, so routing between
+cells undoes far more than any in-cell matching can win. The report sets
 OpenRCX's ground part of each net beside an estimate from the routed wires and the
 technology LEF, and fails when they are more than a factor of 2 apart.
 

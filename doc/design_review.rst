@@ -2,7 +2,8 @@ Design review of the bolanes plan
 =================================
 
 The plan's review gave ten findings, R1 to R10, a review of the revised order gave R11 to
-R15, and a later reading of the plan and the specification gave five more cases. This page carries every one of them, what we did about
+R15, and a later reading of the plan and the specification gave five more cases. A review
+of the change that made pins reachable and added the routed block gave C1 to C8. This page carries every one of them, what we did about
 it, and the test or signoff item that covers it. A finding whose part is not built yet says
 which step of the plan's order of work brings it.
 
@@ -156,6 +157,83 @@ parts gave five more findings.
        every phase and flip. The block keeps the platform's tracks.
      - `python3 -m bolanes.pinaccess` in `make check` with tests/test_pinaccess.py, and the
        routed block with zero detailed-route violations (signoff routed item)
+
+Review of the pin, power grid and block change
+----------------------------------------------
+
+The change that made the pins reachable, cleared the rails for a power grid and added the
+routed block had one reviewer who took no part in it. The reviewer worked from the issue,
+the plan and the diff, ran the kit's deck on laid arrangements and the flow on variants of
+the block, and found eight faults, none of them high. Each is fixed or listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix, or why none
+     - covered by
+   * - C1
+     - medium
+     - `.ci/run` ran a bare `make` under `set -e`, so a failing bench or block ended CI on
+       make's own error, with no signoff verdict as the last line.
+     - `.ci/run` runs `make check` even after `make` failed, keeps both exit codes and fails
+       if either is not 0, with the verdict last.
+     - `.ci/run`, tried with a Makefile whose `all` fails
+   * - C2
+     - medium
+     - The nBuLay study's printout was still that of the 27-site cells. At 28 sites every
+       failing offset between two of our cells across VDD moves out by one site, so the
+       printout named a clean offset and missed a failing one.
+     - The study ran again on the 28-site cells and its printout is committed. The digest
+       test that ties the printout to the drawn geometry (R14) is still to come.
+     - studies/nbulay_offsets.txt; the digest test is not yet covered, next issue
+   * - C3
+     - medium
+     - The flow exits 0 and writes its final GDS even when the detailed router ends with
+       violations, and `make block` then recorded the run as up to date. A grid with 0.5 um
+       Metal2 followpins left 8 Metal2 spacing violations this way.
+     - block/route_status.py fails unless the router's DRC report lists nothing and its last
+       iteration counted 0, and `make block` runs it after the flow.
+     - tests/test_route_status.py, with the reviewer's failing run as a fixture
+   * - C4
+     - medium
+     - The LEF had no antenna data, so OpenROAD's antenna check and repair skipped our pins.
+       XOR2's B drives 0.213 um2 of gate, which allows about 43 um2 of metal at the tech
+       LEF's ratio of 200.
+     - Each signal pin lists its gate and diffusion areas on every layer it can be reached
+       by, and its partial Metal1, Metal2 and Via1 areas.
+     - tests/test_layout.py (antenna tests, against the schematic's sizes)
+   * - C5
+     - low
+     - Metal2 followpins wider than 0.48 um reach our straps 0.455 um from the cell edge
+       (M2.b), where kit cells have no Metal2. Shown with the deck on both cells and in the
+       flow.
+     - The limit is named in the grid clearance test, and the README tells users that a grid
+       keeps its followpins on Metal1 or its Metal2 rails within 0.48 um.
+     - tests/test_layout.py (grid clearance), README
+   * - C6
+     - low
+     - No SDMLp cell sat under the grid's VDD stripe, so the new VDD tabs never met a grid
+       via stack in CI. The placed cells also meet only 5 of the 7 Metal2 track phases.
+     - One more cell is placed under the VDD stripe. The phases stay a sample in the block,
+       because the pin-access check covers all of them on the LEF.
+     - block/adjacent_rows.tcl and the signoff routed item; phases by bolanes/pinaccess.py
+   * - C7
+     - low
+     - The block's input digest left out the platform, the kit Liberty, the Makefile and the
+       tool versions, and the block read the committed LEF beside freshly built GDS.
+     - The digest covers the flow's scripts, the platform, the kit's Liberty, the Makefile
+       and the versions of OpenROAD and Yosys, and the block reads the views just built.
+     - the Makefile's block target
+   * - C8
+     - low
+     - The design note, the README and the review table still described the cells before the
+       change.
+     - All three are brought up to date with this change.
+     - doc/design.rst, README, this page
 
 Cases from a second review of the plan
 --------------------------------------

@@ -435,10 +435,11 @@ def test_gds_is_byte_identical_on_rebuild(rebuilt, name):
 
 # power grid clearance
 # A power grid drops Via1 stacks onto each rail at any x, with a cut row on the rail's centre
-# line and Metal2 pads up to the rail's height. Our cuts and Metal2 keep V1.b and Mn.b from
-# such a stack, so no placement under a stripe can break the kit's deck.
+# line and Metal2 over the rail. Our cuts and Metal2 keep V1.b and Mn.b from such a stack,
+# so no placement under a stripe can break the kit's deck. The widest Metal2 on a rail that
+# we support is a 0.48 um followpin, and the README says so.
 GRID_CUT_HALF = rule("V1.a") // 2
-GRID_PAD_HALF = tech.RAIL_HALF
+GRID_METAL2_HALF = 240
 
 
 def rail_clearance(rect):
@@ -458,4 +459,54 @@ def test_via1_clears_a_power_grid_cut_row(cells, name):
 def test_metal2_clears_a_power_grid_pad(cells, name):
     _, cell = cells[name]
     for rect in cell.shapes("Metal2"):
-        assert rail_clearance(rect) >= GRID_PAD_HALF + rule("Mn.b"), rect
+        assert rail_clearance(rect) >= GRID_METAL2_HALF + rule("Mn.b"), rect
+
+
+# antenna areas
+def lef_pin_lines(path, pin):
+    text = path.read_text()
+    block = text[text.index(f"  PIN {pin}\n"):text.index(f"  END {pin}\n")]
+    return [line.split() for line in block.splitlines()]
+
+
+def test_select_pin_gate_area_is_its_four_gates(cells):
+    _, cell = cells["sdmlp_xor2_1"]
+    # B drives the gates of m1 and m7 in the island and of m3 and m9 in the pre-discharge pairs
+    wanted = 2 * (schematic.PASS_NMOS_W + schematic.PREDISCHARGE_PMOS_W) * schematic.LENGTH
+    assert cell.gate_area["B"] / 1e6 == pytest.approx(wanted)
+    assert "B" not in cell.diffusion_area
+
+
+def test_output_diffusion_is_both_drains_of_the_second_inverter(cells):
+    _, cell = cells["sdmlp_and2_1"]
+    drain_length = rule("Cnt.c") + rule("Cnt.a") + rule("Cnt.f")
+    wanted = drain_length * (schematic.BUFFER_NMOS_W + schematic.BUFFER_PMOS_W) * 1000
+    assert cell.diffusion_area["Y"] == pytest.approx(wanted)
+    assert cell.diffusion_area["Y_N"] == cell.diffusion_area["Y"]
+    assert "Y" not in cell.gate_area
+
+
+@pytest.mark.parametrize("name", schematic.CELLS)
+def test_lef_gives_each_signal_pin_its_antenna_areas(cells, tmp_path, name):
+    subcircuit, cell = cells[name]
+    cell.lef(tmp_path / "cell.lef")
+    for pin in subcircuit.ports:
+        if pin in ("VDD", "VSS"):
+            continue
+        lines = lef_pin_lines(tmp_path / "cell.lef", pin)
+        gates = [line for line in lines if line[0] == "ANTENNAGATEAREA"]
+        diffusions = [line for line in lines if line[0] == "ANTENNADIFFAREA"]
+        assert bool(gates) == (pin in cell.gate_area), pin
+        assert bool(diffusions) == (pin in cell.diffusion_area), pin
+        for line in gates:
+            assert float(line[1]) == pytest.approx(cell.gate_area[pin] / 1e6, abs=1e-4)
+        metals = {line[3] for line in lines if line[0] == "ANTENNAPARTIALMETALAREA"}
+        assert metals == set(cell.pin_shapes(pin)) - {"Via1"}
+
+
+def test_union_area_counts_an_overlap_once():
+    from bolanes.cell import Rect, union_area
+    a = Rect("Metal1", 0, 0, 1000, 200)
+    b = Rect("Metal1", 800, 0, 1800, 200)
+    assert union_area([a, b]) == 1800 * 200
+    assert union_area([a, a]) == 1000 * 200

@@ -72,9 +72,10 @@ The cells are signed off at the kit's 1.5 V points only, so the design uses the 
 1.5 V Liberty (`sg13g2_stdcell_slow_1p35V_125C.lib` with `lib/bolanes_ss.lib` for the slow
 corner). Synthesis does not map logic onto dual-rail cells, so the design instantiates
 them by name in structural Verilog, with `verilog/CELL.v` as their simulation models. Keep
-the platform's tracks and its power grid: our pins are reached from its Metal2 tracks at
-every site offset, and our cells keep clear of the via stacks that the grid drops onto the
-rails. The platform's grid needs a core of about 60 um or more (a smaller one stops at
+the platform's tracks, from whose Metal2 and Metal3 our pins are reached at every site
+offset. Our cells keep clear of the via stacks that a power grid drops onto the rails, and of
+Metal2 on a rail up to 0.48 um wide. Metal2 followpins wider than that meet our straps
+(M2.b), so a grid of your own keeps its followpins on Metal1, as the platform's does. The platform's grid needs a core of about 60 um or more (a smaller one stops at
 PDN-0185), so a small design sets `DIE_AREA` and `CORE_AREA` as `block/config.mk` does,
 which is a complete example.
 
