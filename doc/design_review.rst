@@ -200,9 +200,9 @@ the block, and found eight faults, none of them high. Each is fixed or listed be
      - tests/test_route_status.py, with the reviewer's failing run as a fixture
    * - C4
      - medium
-     - The LEF had no antenna data, so OpenROAD's antenna check and repair skipped our pins.
-       XOR2's B drives 0.213 um2 of gate, which allows about 43 um2 of metal at the tech
-       LEF's ratio of 200.
+     - The LEF had no antenna data, so OpenROAD's antenna check saw no gate behind our
+       pins and could neither flag nor repair a long net into them. XOR2's B drives
+       0.213 um2 of gate, which allows about 43 um2 of metal at the tech LEF's ratio of 200.
      - Each signal pin lists its gate and diffusion areas on every layer it can be reached
        by, and its partial Metal1, Metal2 and Via1 areas.
      - tests/test_layout.py (antenna tests, against the schematic's sizes)
