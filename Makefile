@@ -57,7 +57,8 @@ benches: build-views extract
 # the flow reads, ours and the platform's and the kit's, with the tools' versions, and run
 # the whole flow afresh in build/block when it changes. The GDS counts by content, because
 # `make layout` rewrites it on every call. The block reads the views just built, not the
-# committed copies, so that its abstracts always match its layouts.
+# committed copies, so that its abstracts always match its layouts. The digest is written
+# only after block/route_status.py has found the detailed route clean.
 BLOCK_RESULTS := build/block/results/ihp-sg13g2/bolanes_block/base
 BLOCK_INPUTS = Makefile block/bolanes_block.v block/config.mk block/constraint.sdc block/adjacent_rows.tcl \
 	$(wildcard build/lef/*.lef) $(wildcard build/lib/*.lib) $(wildcard build/gds/*.gds) \
@@ -81,7 +82,6 @@ block: build-views
 		python3 block/route_status.py || exit 1; \
 		echo "$$digest" > build/block/inputs.sha256; \
 	fi
-	python3 block/route_status.py
 	python3 block/pair_capacitance.py
 
 views: build-views

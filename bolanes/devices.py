@@ -128,22 +128,18 @@ def metal2(cell, x, y0, y1, net):
     cell.add("Metal2", x - half, low, x + half, high, net)
 
 
-def rail_drop(cell, x, y_pad, y_via, net):
-    """Metal2 from a S/D pad to a Via1 at y_via, and a Metal1 tab from that via to the rail.
+def vdd_drop(cell, x, y_pad, y_via):
+    """Metal2 from a S/D pad up to a Via1 at y_via, and a Metal1 tab from that via to the VDD rail.
 
     The via stays on a channel track rather than beside the rail, because a power grid
     drops its via stacks onto the rails at any x, before our cells are placed, and our
     cut and Metal2 must clear them wherever they land.
     """
-    half = VIA // 2
-    wide = half + rule("V1.c1")
-    if net == "VSS":
-        cell.add("Metal1", x - wide, 0, x + wide, y_via + half + rule("V1.c"), net)
-    else:
-        cell.add("Metal1", x - wide, y_via - half - rule("V1.c"), x + wide, cell.height, net)
-    via1(cell, x, y_via, net, pad=False)
-    via1(cell, x, y_pad, net)
-    metal2(cell, x, y_pad, y_via, net)
+    wide = VIA // 2 + rule("V1.c1")
+    cell.add("Metal1", x - wide, y_via - VIA // 2 - rule("V1.c"), x + wide, cell.height, "VDD")
+    via1(cell, x, y_via, "VDD", pad=False)
+    via1(cell, x, y_pad, "VDD")
+    metal2(cell, x, y_pad, y_via, "VDD")
 
 
 def rail_strap(cell, x, y, net, to_top):

@@ -203,7 +203,7 @@ def sdmlp(subcircuit):
                     top.connect(ncolumn.net, ncolumn.x, pstrip.y1 + rule("Gat.c"), "poly")
             elif ncolumn.net == "VSS":
                 devices.rail_strap(cell, ncolumn.x, nstrip.centre, "VSS", to_top=False)
-                devices.rail_drop(cell, pcolumn.x, pstrip.centre, TOP_TRACKS[-1], "VDD")
+                devices.vdd_drop(cell, pcolumn.x, pstrip.centre, TOP_TRACKS[-1])
             elif ncolumn.net in OUTPUTS:
                 devices.via1(cell, ncolumn.x, nstrip.centre, ncolumn.net)
                 devices.via1(cell, pcolumn.x, pstrip.centre, ncolumn.net)
