@@ -27,4 +27,9 @@ export PLACE_DENSITY = 0.65
 # found clean, so that every run lays the arrangements we must prove.
 export POST_FLOORPLAN_TCL = $(BOLANES)/block/adjacent_rows.tcl
 
+# After detailed placement we move a cell out of any arrangement that
+# block/forbidden_arrangements.txt forbids and fix every cell the table names, because CTS
+# and global route legalise again.
+export POST_DETAIL_PLACE_TCL = $(BOLANES)/block/arrangements.tcl
+
 export OR_SEED = 7

@@ -151,16 +151,85 @@ kit's profile (from y = 1.75). Every pair of rows then meets in one straight bur
 and the island block hangs below it. The cost is that the PMOS rows sit lower than in kit
 cells, at y = 2.06 to 2.56.
 
-Two arrangements still fail the kit's deck, and a placement must avoid them. Two SDMLp
-cells in rows that share VDD must not overlap by exactly one site, because their bands then
-meet through a 0.48 um neck of NWell over nBuLay, under nmosi.d's 0.62 um. And
-sg13g2_dfrbp_1 in the row above an SDMLp cell gives NBL.b notches at 6 of 29 offsets in
-each flip. `studies/nbulay_offsets.txt` lists the offsets; it comes from `$PYTHON_EXE
-studies/nbulay_offsets.py`, which lays every offset and flip against the kit cells of
-`library.abuts` and runs the kit's DRC deck on them. The printout is from the 28-site cells
-of this commit (21 minutes on four cores). Against the 27-site cells every failing offset
-between two of our cells moved out by one site, the one-site overlap to 27 sites, because the
-power grid change below added a site on the right.
+Forbidden arrangements
+----------------------
+
+`studies/nbulay_offsets.py` lays our cells against every row cell of sg13g2_stdcell, the
+fill and decap cells included, in the row above (sharing VDD), in the row below (sharing
+VSS) and beside, at every site offset that brings the two within 3 um and in every flip,
+and against each other across both rails. It runs the kit's deck on all of them and counts
+a marker as ours only when the same arrangement with our cell swapped for sg13g2_fill_1
+lacks it. Its printout, `studies/nbulay_offsets.txt`, is from the cells of this commit
+(23,512 arrangements over the kit's 84 cells, 74 minutes on six cores). The arrangements it finds failing go into `block/forbidden_arrangements.txt`.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arrangement
+     - rule
+     - offsets of the upper cell, in sites, our cell unflipped below
+   * - two SDMLp cells in rows that share VDD, rows completed with fill
+     - nmosi.d
+     - -27 and +27, an overlap of one site
+   * - sg13g2_dfrbp_1, _2, sg13g2_dfrbpq_1, _2, sg13g2_sdfrbp_1, _2 and sg13g2_sdfrbpq_1, _2
+       in the row above
+     - NBL.b
+     - 6 or 7 offsets in each flip, in two runs of three or four
+   * - sg13g2_dlhrq_1 and sg13g2_lgcp_1 in the row above
+     - NBL.b
+     - 6 or 7 offsets in each flip, in two runs of three or four
+
+Nothing else gives a marker of ours. No kit cell fails in the row below or beside, the fill
+and decap cells included, and pairs of our cells across VSS are clean. The offsets of each
+cell and flip are in the printout. sdmlp_and2_1 and sdmlp_xor2_1 give the same results, as
+their digests say they should, since they share one placement. An earlier form of the study
+repeated one kit cell along the whole row above and found sg13g2_dfrbp_1 failing at site
+phases 7 to 9 and 12 to 14 of its 29 sites in flip FS, the same places as the offsets -22 to
+-20 and +12 to +14 that the present form finds.
+
+No floorplan inside the row clears these, and the reason is worth knowing. The kit's deck
+generates nBuLay under every NWell at least 2.99 um wide (shrunk by 1.495 um, grown by
+0.495 um). Our island needs a hole in the NWell, and the hole's top cannot come lower than
+2.60 um. nBuLay starts at 0.82 um (NBL.e, 1.0 um above the N+ Activ that fill cells and
+flip-flops in the row below draw 0.18 um from the VSS line), the island Activ sits 1.24 um
+higher (nmosi.b), it is at least 0.15 um tall (Act.a), and the NWell keeps 0.39 um from it
+(nmosi.c). Ours is at 2.77 um, with 0.32 um pass devices. Above the hole the NWell runs up
+only to where the cell in the row above starts its own, so the deck generates nBuLay there
+only if that cell's NWell starts within 1.80 um of its VSS edge (1.97 um with the smallest
+island). The eight flip-flops above start theirs at 2.215 um over a stretch 2.95 um wide,
+sg13g2_dlhrq_1 at 1.87 um and sg13g2_lgcp_1 at 1.89 um, and no other kit cell starts above
+1.80 um. Where that stretch partly overlaps our hole, the generated strip above
+our band has a gap narrower than NBL.b's 1.5 um. We cannot draw nBuLay into the row above
+to close it, because it would lie under the neighbour's PMOS (R1).
+
+Two of our cells across VDD shadow each other the same way. Between two holes the NWell is
+only 2.02 um tall, nothing is generated there, and so the two drawn bands must meet at the
+rail. Where two drawn shapes meet across the rail over less than 0.62 um, NWell over nBuLay
+has a neck that nmosi.d flags, and since offsets step by 0.48 um, any shape that meets its
+mirror image does so over 0.48 um or less at some offset. With the full-width band this
+happens at one offset only, the one-site overlap.
+
+So the rule goes into the flow. `block/arrangements.tcl` runs after detailed placement as
+ORFS's POST_DETAIL_PLACE_TCL. It dumps the placement and asks `block/arrangements.py` for
+the forbidden pairs. For each it moves one cell, the kit cell rather than ours and never
+one that is FIRM, by the fewest sites (at most 60) to a free place where it forms no
+forbidden pair, and legalises again with detailed_placement, for at most five rounds. It
+then sets FIRM on every cell whose master the table names, because CTS and global route
+legalise again and filler insertion follows, and any of them could slide a cell back. `make
+block` ends with `python3 block/arrangements.py check`, which reads the final database and
+fails on any forbidden pair, on a database it cannot read, or on an instance off the rows.
+
+Signoff's abutment item lays our cells beside and across the rails from every cell of
+`library.abuts` in one array, at whatever offsets the array gives. With every kit cell
+that the study flags added to the list, its array lays two of our cells one site apart
+across VDD and flip-flops and sg13g2_lgcp_1 at failing offsets above ours, and the item
+fails (`signoff run --only abutment` with the ten cells added, NBL.b seven times and
+nmosi.d once). We keep the earlier list, whose array happens to lay no forbidden
+arrangement, and tests/test_nbulay_study.py holds the longer list as an expected failure.
+At a release signoff lays 5,000 junctions instead of 500, so this floorplan cannot pass
+the item then. Getting there needs a decision in the plan. The plain cells could keep their
+pass network in the substrate PWell, since their island is tied to VSS anyway, the `_bb`
+cells could span two rows, or the specification could admit a placement rule.
 
 Power grid clearance
 --------------------
@@ -334,10 +403,12 @@ The plan asked for a core of at least 120 um for the platform's power ring. The 
 its stripes build on this 60 um core, and the final GDS passes the kit's deck, so we keep
 the smaller block for CI's sake.
 
-`block/adjacent_rows.tcl` places six SDMLp cells before placement, with status FIRM, so
+`block/adjacent_rows.tcl` places nine SDMLp cells before placement, with status FIRM, so
 that every run lays the arrangements we must prove and no later legalisation moves them.
-Rows 4 and 5 share VDD and rows 5 and 6 share VSS. The sixth cell sits under the grid's VDD
-stripe, so that a grid via stack lands on its rail beside a VDD tab.
+Rows 4 and 5 share VDD, and so do rows 6 and 7 and rows 8 and 9, while rows 5 and 6 share
+VSS. The sixth cell sits under the grid's VDD stripe, so that a grid via stack lands on its
+rail beside a VDD tab. The last three lay the offsets just outside the forbidden one-site
+overlap across VDD, so that the kit's deck on the final GDS sees them too.
 
 .. list-table::
    :header-rows: 1
@@ -362,9 +433,16 @@ stripe, so that a grid via stack lands on its rail beside a VDD tab.
      - 2
      - 82, its second VDD tab under the stripe at x = 70.46 to 72.66 um
      - as the row
+   * - chain0_stage0
+     - 7
+     - 34, overlapping chain1_stage2 by 2 sites (offset 26)
+     - as the row
+   * - chain0_stage2, chain0_stage1
+     - 8, 9
+     - 60 and 88, touching at a corner (offset 28)
+     - as the row
 
-The run of this commit, `make block`, gave the figures below. A second run on two threads
-and one on four wrote the same DEF.
+The run of this commit, `make block`, gave the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -372,26 +450,27 @@ and one on four wrote the same DEF.
    * - figure
      - value
    * - instances, fill and decap included
-     - 246
+     - 249
    * - detailed-route violations
      - 0, as block/route_status.py reads the router's report and log
    * - signoff routed item
      - both cells used as now drawn, DRC no violation, LVS 988 devices match
-   * - SDMLp pairs in rows sharing VDD, offsets in sites
-     - 8, at -24, -13, -12, -3, 0, 13, 25 and 28
-   * - SDMLp pairs in rows sharing VSS, offsets in sites
-     - 10, at -33, -28, -13, -10, -6, -1, 0, 15, 19 and 31
-   * - sg13g2_dfrbp_1 across VDD from an SDMLp cell, offsets in sites
-     - 6, at 16, 22, 28, 40, 42 and 42
+   * - forbidden pairs after detailed placement, cells moved
+     - 0 and 0, as block/arrangements.tcl logged it
+   * - cells set FIRM after detailed placement
+     - 15, the 7 SDMLp cells that were not yet FIRM and the 8 sg13g2_dfrbp_1
+   * - final database, `block/arrangements.py check`
+     - 249 instances, 22 pairs within reach of a forbidden range, none forbidden
    * - flow time on two threads
      - about 2 minutes
 
-None of these arrangements is one that the nBuLay study found failing, so the pass says
-nothing yet about them. It holds because the placer chose well, not by a rule.
+The placer chose no forbidden arrangement in this run, so the hook moved nothing here.
+tests/test_arrangements.py runs the same hook in OpenROAD on a DEF with two of our cells
+one site apart across VDD, where it moves one and the check then passes.
 
 `block/pair_capacitance.txt` lists the extracted capacitance of every dual-rail pair after
-routing. In this run the largest difference is 2.24 fF, on the converter pair d4 and d4_n,
-and 0.90 fF among the pairs that our cells drive (c3s1 and c3s1_n). 19 of 24 pairs differ
+routing. In this run the largest difference is 2.86 fF, on the converter pair d5 and d5_n,
+and 1.19 fF among the pairs that our cells drive (c2s3 and c2s3_n). 21 of 24 pairs differ
 by more than the 0.15 fF that the specification allows inside a cell, so routing between
 cells undoes far more than any in-cell matching can win. The report sets
 OpenRCX's ground part of each net beside an estimate from the routed wires and the
@@ -429,5 +508,6 @@ Rules the later parts must keep, from a second review of the plan:
 * In the routed block, the VBN port reaches every `_bb` island with no buffer in the net:
   the net is kept out of port buffering and repair, and the final database is checked to
   connect only the port and the VBN pins.
-* The routed block's placement avoids the two nBuLay arrangements above, by rule once the
-  floorplan work settles whether one is needed.
+* Every block with SDMLp cells keeps out the arrangements of
+  `block/forbidden_arrangements.txt` and checks its final database, as the routed block
+  does, until the plan settles the floorplan (Forbidden arrangements, above).

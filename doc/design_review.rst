@@ -134,20 +134,30 @@ parts gave five more findings.
      - high
      - A cell moved after placement to dodge a forbidden arrangement is moved again, when the
        flow legalises in CTS and global route and then inserts fill and decap cells.
-     - The block places its SDMLp cells in adjacent rows at floorplan with status FIRM, so
-       no later step moves them, and signoff's DRC runs on the final GDS, with the flow's
-       decap_4, decap_8, fill_1 and fill_2 cells in it. A rule for the placer and a check on
-       the final database come with the floorplan issue if the study needs them.
-     - signoff routed item (DRC of the final GDS); the arrangement check on the final
-       database is not yet covered, next issue (SDMLp rows clean beside every kit cell)
+     - No floorplan inside the row clears every arrangement (doc/design.rst, Forbidden
+       arrangements), so the block enforces the rule. block/arrangements.tcl runs after
+       detailed placement, moves one cell of each pair that block/forbidden_arrangements.txt
+       forbids, legalises again, and then sets FIRM on every cell whose master the table
+       names, so CTS, global route and filler insertion leave them. `make block` ends with
+       `block/arrangements.py check` on the final database, which fails on any forbidden pair.
+     - tests/test_arrangements.py (table, pairs just inside and outside each range in both
+       orders, moves, a missing or garbled database, and the hook run by OpenROAD on a DEF
+       with a forbidden pair); the check on the final database in `make block`; the signoff
+       routed item (DRC of the final GDS, fill and decap included)
    * - R14
      - medium
      - Nothing in CI guards the floorplan's robustness. `library.abuts` lacks the kit
        flip-flops where a random draw found NBL.b, and a full sweep of the kit costs about
        250 core-minutes.
-     - `library.abuts` names every kit cell the study flags, and a digest test ties the
-       study's printout to the drawn geometry.
-     - not yet covered, next issue (SDMLp rows clean beside every kit cell)
+     - studies/nbulay_offsets.py now covers every row cell of the kit, in the row above and
+       below and beside, against kit-only twins. Its printout carries a digest of each cell's drawn
+       NWell, nBuLay, Activ and pSD, and a unit test fails when the generator draws other
+       geometry, so a floorplan change forces a fresh study. The block keeps SDMLp cells in
+       adjacent rows on purpose, now also at the offsets just outside the forbidden one.
+     - tests/test_nbulay_digest.py and the study's run of this commit. Partly open:
+       `library.abuts` with the ten flagged cells fails signoff's abutment item, since no
+       floorplan in the row clears them, so the list stays as it was and
+       tests/test_nbulay_study.py holds the longer one as an expected failure
    * - R15
      - medium
      - The platform's Metal2 tracks are 0.42 um apart and sites 0.48 um, so a cell meets seven
@@ -187,9 +197,9 @@ the block, and found eight faults, none of them high. Each is fixed or listed be
      - The nBuLay study's printout was still that of the 27-site cells. At 28 sites every
        failing offset between two of our cells across VDD moves out by one site, so the
        printout named a clean offset and missed a failing one.
-     - The study ran again on the 28-site cells and its printout is committed. The digest
-       test that ties the printout to the drawn geometry (R14) is still to come.
-     - studies/nbulay_offsets.txt; the digest test is not yet covered, next issue
+     - The study ran again on the 28-site cells and its printout is committed, and the
+       digest test now ties the printout to the drawn geometry (R14).
+     - studies/nbulay_offsets.txt and tests/test_nbulay_digest.py
    * - C3
      - medium
      - The flow exits 0 and writes its final GDS even when the detailed router ends with
@@ -267,18 +277,18 @@ the plan as written, and each line below says what we ran to show it.
        and flips, and a library that passes sign-off can fail DRC in a user's block.
      - The cell draws nBuLay across its whole width from y = 2.75 um, the lower half of
        the strip the kit generates about each shared VDD rail, and its side NWell keeps the
-       kit's profile. studies/nbulay_offsets.py lays 5,111 arrangements and runs the kit's
-       deck on them. The case's offsets (13 to 15 sites) are now clean, and so are all
-       pairs across VSS and our cells among sg13g2_inv_1, fill_1, fill_2, tiehi and xor2_1.
-       Two arrangements still fail. Cells that overlap by exactly one site across VDD join
-       their bands through a 0.48 um neck, which the deck's nmosi.d flags as NWell over
-       nBuLay narrower than 0.62 um, and no band length avoids that at a 0.48 um site
-       pitch. With sg13g2_dfrbp_1 in the row above, 6 of 29 offsets in each flip give
-       NBL.b notches, where the NWell over our island and the kit cell's stepped NWell
-       straddle the height from which the kit generates nBuLay.
-     - partly fixed, still open and listed: the two arrangements are in
-       studies/nbulay_offsets.txt and in the routed block's row of signoff/pending, whose
-       placement must avoid them; signoff's abutment item passes on the junctions it lays
+       kit's profile. studies/nbulay_offsets.py lays every kit row cell above, below and
+       beside our cells, and our cells against each other, 23,512 arrangements. The case's
+       offsets (13 to 15 sites) are clean, and so is every kit cell below or beside. Two kinds of
+       arrangement still fail, two of our cells one site apart across VDD (nmosi.d), and
+       ten kit cells whose NWell starts above 1.80 um from their VSS edge in the row above
+       at some offsets (NBL.b). doc/design.rst (Forbidden arrangements) shows from the
+       rules' numbers that no floorplan in the row clears them, so the block moves cells out
+       of them after detailed placement and checks its final database.
+     - partly fixed, still open and listed: block/forbidden_arrangements.txt with
+       tests/test_arrangements.py and the check in `make block`; the routed block's row of
+       signoff/pending; `library.abuts` with the flagged cells fails signoff's abutment item,
+       held as an expected failure in tests/test_nbulay_study.py
    * - 3
      - The block flow may buffer the VBN port like a signal, so every `_bb` island sits
        near 0 V while LVS still passes.

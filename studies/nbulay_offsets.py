@@ -1,12 +1,14 @@
-"""nBuLay rules between SDMLp cells in adjacent rows, at every site offset and flip.
+"""nBuLay rules between SDMLp cells and every row cell of sg13g2_stdcell, at every site offset and flip.
 
-Run from the project root as `$PYTHON_EXE studies/nbulay_offsets.py` (it needs klayout.db).
-It lays every arrangement in one grid, writes the grid as four GDS parts under
-build/studies/nbulay_offsets/, runs the kit's KLayout DRC deck on the parts side by side and
-prints the violations by rule and by arrangement.
+Run from the project root as `$PYTHON_EXE studies/nbulay_offsets.py` (it needs klayout.db, and
+python3 with gdstk for the layer digests). It lays every arrangement in one grid, writes the
+grid as GDS parts under build/studies/nbulay_offsets/, runs the kit's KLayout DRC deck on the
+parts side by side, prints the markers by rule and by arrangement, and writes the arrangements
+that break the deck to block/forbidden_arrangements.txt.
 """
 
 import argparse
+import concurrent.futures
 import dataclasses
 import os
 import pathlib
@@ -15,36 +17,38 @@ import subprocess
 import sys
 import time
 
-try:
-    import klayout.db as db
-    import klayout.rdb as rdb
-except ImportError:
-    sys.exit("nbulay_offsets: no klayout module; run it with $PYTHON_EXE")
+# klayout.db and klayout.rdb, which only $PYTHON_EXE has; main() loads them, so that the
+# arithmetic below can be tested under plain python3.
+db = rdb = None
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 FOLDER = ROOT / "build" / "studies" / "nbulay_offsets"
+TABLE = ROOT / "block" / "forbidden_arrangements.txt"
 TOP = "nbulay_offsets"
-CELLS = {"and2": "sdmlp_and2_1", "xor2": "sdmlp_xor2_1"}
-KIT = ("sg13g2_inv_1", "sg13g2_fill_1", "sg13g2_fill_2", "sg13g2_tiehi", "sg13g2_xor2_1", "sg13g2_dfrbp_1")
+CELLS = ("sdmlp_and2_1", "sdmlp_xor2_1")
 FILL = "sg13g2_fill_1"
-BASELINE = "sg13g2_dfrbp_1"
 
 SITE = 480
 ROW = 3780
-REACH = 3000               # largest side gap between the cells of a pair
-FILL_MARGIN = 7 * SITE     # filled rows run this far past both cells
-KIT_MARGIN = 8 * SITE      # kit neighbours reach at least this far past our cell
+REACH = 3000               # largest gap between our cell and a neighbour that we lay
+REACH_SITES = -(-REACH // SITE)
+FILL_MARGIN = 7 * SITE     # filled rows run this far past every cell of an arrangement
+TWIN_MARGIN = 80 * SITE    # a twin's rows run this far past its kit cell
 SPACING = 10000            # between the bounding boxes of two arrangements
-CORES = 4
+MATCH = 10                 # nm, how far a marker may lie from its twin's and still be the same
+DEFAULT_CORES = 4
+DEFAULT_PARTS = 24
 
 BOUNDARY = (189, 4)
 NBULAY_RULES = ("NBL.a", "NBL.b", "NBL.c", "NBL.d", "NBL.e", "NBL.f")
 NMOSI_RULES = ("nmosi.b", "nmosi.c", "nmosi.d", "nmosi.f", "nmosi.g")
 
 # DEF orientations: a cell drawn on [0, W] x [0, H] lands on [x, x + W] x [y, y + H].
-FLIPS = {"N": (db.Trans.R0, 0, 0), "FN": (db.Trans.M90, 1, 0), "FS": (db.Trans.M0, 0, 1), "S": (db.Trans.R180, 1, 1)}
-# rows that share a rail: (lower row flips, upper row flips)
-SHARING = {"VDD": (("N", "FN"), ("FS", "S")), "VSS": (("FS", "S"), ("N", "FN"))}
+FLIPS = {"N": ("R0", 0, 0), "FN": ("M90", 1, 0), "FS": ("M0", 0, 1), "S": ("R180", 1, 1)}
+MIRROR_X = {"N": "FN", "FN": "N", "FS": "S", "S": "FS"}
+MIRROR_Y = {"N": "FS", "FS": "N", "FN": "S", "S": "FN"}
+# rows that share a rail: (lower row flip, upper row flips)
+SHARING = {"VDD": ("N", ("FS", "S")), "VSS": ("FS", ("N", "FN"))}
 
 
 class StudyError(Exception):
@@ -57,6 +61,8 @@ class Arrangement:
     key: tuple
     offset: int
     name: str
+    twin: str = None          # name of the kit-only twin, for kit families
+    anchor: int = 0           # x of the kit cell, nm, to compare markers with the twin's
     box: object = None
     shift: object = None
     part: int = 0
@@ -72,7 +78,7 @@ def width(cell, layout):
 def place(parent, child, flip, x, y, widths):
     rotation, right, top = FLIPS[flip]
     shift = db.Vector(x + right * widths[child.name], y + top * ROW)
-    parent.insert(db.CellInstArray(child.cell_index(), db.Trans(shift) * rotation))
+    parent.insert(db.CellInstArray(child.cell_index(), db.Trans(shift) * getattr(db.Trans, rotation)))
 
 
 def fill_row(parent, fill, flip, y, start, stop, taken, widths):
@@ -82,70 +88,104 @@ def fill_row(parent, fill, flip, y, start, stop, taken, widths):
             place(parent, fill, flip, x, y, widths)
 
 
-def offsets(lower, upper):
+def cell_name(*parts):
+    return "_".join(str(part) for part in parts).replace("+", "p").replace("-", "m")
+
+
+def short(name):
+    return name.removeprefix("sdmlp_").removeprefix("sg13g2_")
+
+
+def pair_offsets(lower, upper):
     """Site offsets of the upper cell at which the two cells overlap or come within REACH."""
-    first = -((upper + REACH) // SITE)
-    last = (lower + REACH) // SITE
-    return range(first, last + 1)
+    return range(-((upper + REACH) // SITE), (lower + REACH) // SITE + 1)
 
 
 def pair_arrangements(layout, widths):
+    """Two SDMLp cells in rows that share a rail, the lower one unflipped in x."""
     found = []
     fill = layout.cell(FILL)
-    for sharing, (lower_flips, upper_flips) in SHARING.items():
+    for rail, (lower_flip, upper_flips) in SHARING.items():
         for filled in (False, True):
-            for lower_name, lower in CELLS.items():
-                for upper_name, upper in CELLS.items():
-                    for lower_flip in lower_flips:
-                        for upper_flip in upper_flips:
-                            key = (sharing, "filled" if filled else "bare", lower_name, lower_flip, upper_name, upper_flip)
-                            for offset in offsets(widths[lower], widths[upper]):
-                                cell = layout.create_cell("_".join([*key, f"{offset:+03d}"]).replace("+", "p").replace("-", "m"))
-                                x = offset * SITE
-                                place(cell, layout.cell(lower), lower_flip, 0, 0, widths)
-                                place(cell, layout.cell(upper), upper_flip, x, ROW, widths)
-                                if filled:
-                                    start = min(0, x) - FILL_MARGIN
-                                    stop = max(widths[lower], x + widths[upper]) + FILL_MARGIN
-                                    fill_row(cell, fill, lower_flips[0], 0, start, stop, [(0, widths[lower])], widths)
-                                    fill_row(cell, fill, upper_flips[0], ROW, start, stop, [(x, x + widths[upper])], widths)
-                                found.append(Arrangement("pair", key, offset, cell.name))
-    baseline = layout.cell(BASELINE)
-    for offset in offsets(widths[BASELINE], widths[BASELINE]):
-        cell = layout.create_cell(f"baseline_{offset:+03d}".replace("+", "p").replace("-", "m"))
-        place(cell, baseline, "N", 0, 0, widths)
-        place(cell, baseline, "FS", offset * SITE, ROW, widths)
-        found.append(Arrangement("baseline", ("VDD", "bare", "dfrbp_1", "N", "dfrbp_1", "FS"), offset, cell.name))
+            for lower in CELLS:
+                for upper in CELLS:
+                    for upper_flip in upper_flips:
+                        key = (rail, "filled" if filled else "bare", lower, lower_flip, upper, upper_flip)
+                        for offset in pair_offsets(widths[lower], widths[upper]):
+                            cell = layout.create_cell(cell_name("pair", rail, key[1], short(lower), lower_flip, short(upper), upper_flip, f"{offset:+03d}"))
+                            x = offset * SITE
+                            place(cell, layout.cell(lower), lower_flip, 0, 0, widths)
+                            place(cell, layout.cell(upper), upper_flip, x, ROW, widths)
+                            if filled:
+                                start = min(0, x) - FILL_MARGIN
+                                stop = max(widths[lower], x + widths[upper]) + FILL_MARGIN
+                                fill_row(cell, fill, lower_flip, 0, start, stop, [(0, widths[lower])], widths)
+                                fill_row(cell, fill, upper_flips[0], ROW, start, stop, [(x, x + widths[upper])], widths)
+                            found.append(Arrangement("pair", key, offset, cell.name))
     return found
 
 
-def kit_arrangements(layout, widths):
-    """Our cell in a middle row between kit neighbours, with kit rows sharing VSS below and VDD above."""
+def rows_layout(layout, widths, cell, ours, kit, flip, x, start, stop):
+    """Our cell (or fill) in a middle row, and the kit cell at x in the rows above and below, which share VDD and VSS with it."""
+    fill = layout.cell(FILL)
+    taken = []
+    if ours is not None:
+        place(cell, layout.cell(ours), "N", 0, 0, widths)
+        taken = [(0, widths[ours])]
+    fill_row(cell, fill, "N", 0, start, stop, taken, widths)
+    for y in (ROW, -ROW):
+        place(cell, layout.cell(kit), flip, x, y, widths)
+        fill_row(cell, fill, "FS", y, start, stop, [(x, x + widths[kit])], widths)
+
+
+def beside_layout(layout, widths, cell, ours, kit, flip, gap, start, stop):
+    """Our cell in a middle row with the kit cell gap sites to its left and to its right; or the kit cell alone."""
+    fill = layout.cell(FILL)
+    if ours is None:
+        place(cell, layout.cell(kit), flip, 0, 0, widths)
+        taken = [(0, widths[kit])]
+    else:
+        left, right = -(widths[kit] + gap * SITE), widths[ours] + gap * SITE
+        place(cell, layout.cell(ours), "N", 0, 0, widths)
+        place(cell, layout.cell(kit), flip, left, 0, widths)
+        place(cell, layout.cell(kit), flip, right, 0, widths)
+        taken = [(0, widths[ours]), (left, left + widths[kit]), (right, right + widths[kit])]
+    fill_row(cell, fill, "N", 0, start, stop, taken, widths)
+    fill_row(cell, fill, "FS", ROW, start, stop, [], widths)
+    fill_row(cell, fill, "FS", -ROW, start, stop, [], widths)
+
+
+def kit_arrangements(layout, widths, kits, cells):
+    """Every kit cell above and below our cell at every offset within reach, and beside it; with kit-only twins."""
     found = []
-    for name, ours in CELLS.items():
+    twins = []
+    for kit in kits:
+        for flip in ("FS", "S"):
+            twin = layout.create_cell(cell_name("twin_rows", kit, flip))
+            rows_layout(layout, widths, twin, None, kit, flip, 0, -TWIN_MARGIN, widths[kit] + TWIN_MARGIN)
+            twins.append(Arrangement("twin", ("rows", kit, flip), 0, twin.name))
+            for ours in cells:
+                for offset in range(-(widths[kit] // SITE + REACH_SITES), widths[ours] // SITE + REACH_SITES + 1):
+                    x = offset * SITE
+                    cell = layout.create_cell(cell_name("rows", short(ours), kit, flip, f"{offset:+03d}"))
+                    start, stop = min(0, x) - FILL_MARGIN, max(widths[ours], x + widths[kit]) + FILL_MARGIN
+                    rows_layout(layout, widths, cell, ours, kit, flip, x, start, stop)
+                    found.append(Arrangement("rows", (ours, kit, flip), offset, cell.name, twin.name, x))
         for flip in ("N", "FN"):
-            for kit in KIT:
-                step = widths[kit]
-                count = -(-KIT_MARGIN // step) + 1
-                start, stop = -count * step, widths[ours] + count * step
-                for neighbour_flip in ("N", "FN"):
-                    for row_flip in ("FS", "S"):
-                        key = (name, flip, kit, neighbour_flip, row_flip)
-                        for offset in range(step // SITE):
-                            cell = layout.create_cell("_".join(["kit", *key, f"{offset:02d}"]))
-                            place(cell, layout.cell(ours), flip, 0, ROW, widths)
-                            for index in range(count):
-                                place(cell, layout.cell(kit), neighbour_flip, -(index + 1) * step, ROW, widths)
-                                place(cell, layout.cell(kit), neighbour_flip, widths[ours] + index * step, ROW, widths)
-                            for x in range(start + offset * SITE - step, stop, step):
-                                place(cell, layout.cell(kit), row_flip, x, 0, widths)
-                                place(cell, layout.cell(kit), row_flip, x, 2 * ROW, widths)
-                            found.append(Arrangement("kit", key, offset, cell.name))
-    return found
+            twin = layout.create_cell(cell_name("twin_beside", kit, flip))
+            beside_layout(layout, widths, twin, None, kit, flip, 0, -TWIN_MARGIN, widths[kit] + TWIN_MARGIN)
+            twins.append(Arrangement("twin", ("beside", kit, flip), 0, twin.name))
+            for ours in cells:
+                for gap in range(REACH_SITES + 1):
+                    cell = layout.create_cell(cell_name("beside", short(ours), kit, flip, gap))
+                    reach = widths[kit] + gap * SITE + FILL_MARGIN
+                    beside_layout(layout, widths, cell, ours, kit, flip, gap, -reach, widths[ours] + reach)
+                    found.append(Arrangement("beside", (ours, kit, flip), gap, cell.name, twin.name))
+    return found, twins
 
 
 def grid(layout, arrangements, origin_y):
-    """Place arrangements in a square grid, each box at least SPACING from the next; return the grid's height."""
+    """Place arrangements in a square grid from origin_y up, each box at least SPACING from the next; return the grid's top."""
     boxes = [layout.cell(arrangement.name).bbox() for arrangement in arrangements]
     size = db.Box()
     for box in boxes:
@@ -156,56 +196,77 @@ def grid(layout, arrangements, origin_y):
         column, row = index % columns, index // columns
         arrangement.shift = db.Vector(column * pitch_x - size.left, origin_y + row * pitch_y - size.bottom)
         arrangement.box = box.moved(arrangement.shift)
-    return (len(arrangements) + columns - 1) // columns * pitch_y
+    return origin_y + (len(arrangements) + columns - 1) // columns * pitch_y
 
 
-def build():
-    """Write one GDS per part, each holding every CORES-th arrangement at its place in a common grid."""
+def kit_cells(layout):
+    """Every top cell of the kit's library that fits a row."""
+    names = []
+    for cell in layout.each_top_cell():
+        name = layout.cell(cell).name
+        if name.startswith("sg13g2_"):
+            names.append(name)
+    if not names:
+        raise StudyError("the kit's layout holds no sg13g2_ cell")
+    return sorted(names)
+
+
+def build(parts, only, write):
+    """Lay every arrangement in a common grid and, if asked, write one GDS per part with every parts-th arrangement."""
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise StudyError("PDK_ROOT is not set")
     kit_gds = pathlib.Path(pdk) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "gds" / "sg13g2_stdcell.gds"
-    sources = [kit_gds] + [ROOT / "build" / "gds" / f"{cell}.gds" for cell in CELLS.values()]
+    sources = [kit_gds] + [ROOT / "build" / "gds" / f"{cell}.gds" for cell in CELLS]
     if missing := [str(path) for path in sources if not path.is_file()]:
         raise StudyError(f"missing {', '.join(missing)}; run `python3 -m bolanes.generate --out build` for ours")
     layout = db.Layout()
     layout.dbu = 0.001
-    for path in sources:
-        layout.read(str(path))
+    layout.read(str(kit_gds))
     if abs(layout.dbu - 0.001) > 1e-12:
-        raise StudyError(f"the sources use a database unit of {layout.dbu} um, not 0.001 um")
-    needed = [*CELLS.values(), *KIT, FILL, BASELINE]
-    if missing := [name for name in needed if not layout.has_cell(name)]:
+        raise StudyError(f"the kit uses a database unit of {layout.dbu} um, not 0.001 um")
+    kits = kit_cells(layout)
+    for path in sources[1:]:
+        layout.read(str(path))
+    if missing := [name for name in (*CELLS, FILL) if not layout.has_cell(name)]:
         raise StudyError(f"the layouts have no cell {', '.join(missing)}")
-    widths = {name: width(layout.cell(name), layout) for name in needed}
+    if only:
+        if unknown := [name for name in only if name not in kits]:
+            raise StudyError(f"no kit cell {', '.join(unknown)}")
+        kits = only
+    widths = {name: width(layout.cell(name), layout) for name in (*CELLS, *kits, FILL)}
 
     pairs = pair_arrangements(layout, widths)
-    kits = kit_arrangements(layout, widths)
-    grid(layout, kits, grid(layout, pairs, 0))
-    arrangements = pairs + kits
+    kit_found, twins = kit_arrangements(layout, widths, kits, CELLS)
+    grid(layout, twins, grid(layout, kit_found, grid(layout, pairs, 0)))
+    arrangements = pairs + kit_found + twins
 
     # Bounding boxes are all read above, before the first instance goes in, because each
     # insertion makes KLayout recompute them over the whole layout on the next query.
-    tops = [layout.create_cell(f"{TOP}_{part}") for part in range(CORES)]
+    tops = [layout.create_cell(f"{TOP}_{part}") for part in range(parts)]
     for index, arrangement in enumerate(arrangements):
-        arrangement.part = index % CORES
+        arrangement.part = index % parts
         cell = layout.cell(arrangement.name)
         tops[arrangement.part].insert(db.CellInstArray(cell.cell_index(), db.Trans(arrangement.shift)))
-    FOLDER.mkdir(parents=True, exist_ok=True)
+    if not write:
+        return arrangements, kits, widths
+    if FOLDER.exists():
+        shutil.rmtree(FOLDER)
+    FOLDER.mkdir(parents=True)
     for part, top in enumerate(tops):
         options = db.SaveLayoutOptions()
         options.clear_cells()
         options.add_cell(top.cell_index())
         layout.write(str(gds(part)), options)
-    return arrangements
+    return arrangements, kits, widths
 
 
 def gds(part):
     return FOLDER / f"{TOP}_{part}.gds"
 
 
-def run_drc():
-    """Run the kit's deck on every part at once, one core each; return the wall time in seconds."""
+def run_drc(parts, cores):
+    """Run the kit's deck on every part, cores of them at a time, one core each; return the wall time in seconds."""
     pdk = os.environ.get("PDK_ROOT")
     script = pathlib.Path(pdk) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
     if not script.is_file():
@@ -217,27 +278,27 @@ def run_drc():
     # rules) in one process, so the parts share the cores instead of the tables. The
     # maximal deck is the slow one, and it takes about half as long flat as deep. Flat mode
     # also reports every marker in the part's top cell, where its position names the
-    # arrangement. Density is left out, since a sparse test layout fails it everywhere.
-    started = time.time()
-    runs = []
-    for part in range(CORES):
+    # arrangement, but holds the whole part in memory, about 3.5 GB for 3,500 arrangements,
+    # so we cut the grid into more parts than cores. Density is left out, since a sparse
+    # test layout fails it everywhere, and so are the main deck's metal and via tables,
+    # which no well or buried layer reaches.
+    def run(part):
         run_dir = FOLDER / f"drc_{part}"
-        if run_dir.exists():
-            shutil.rmtree(run_dir)
         run_dir.mkdir()
         command = [sys.executable, str(script), f"--path={gds(part)}", f"--run_dir={run_dir}", f"--topcell={TOP}_{part}",
-                   "--mp=1", "--density_thr=1", "--run_mode=flat", "--no_density"]
-        log = open(run_dir / "run_drc.log", "w")
-        log.write(" ".join(command) + "\n")
-        log.flush()
-        runs.append((part, run_dir, log, subprocess.Popen(command, cwd=run_dir, stdout=log, stderr=subprocess.STDOUT)))
-    failed = []
-    for part, run_dir, log, process in runs:
-        code = process.wait()
-        log.close()
+                   "--mp=1", "--density_thr=1", "--run_mode=flat", "--no_density", "--no_beol"]
+        with open(run_dir / "run_drc.log", "w") as log:
+            log.write(" ".join(command) + "\n")
+            log.flush()
+            code = subprocess.run(command, cwd=run_dir, stdout=log, stderr=subprocess.STDOUT).returncode
         output = (run_dir / "run_drc.log").read_text()
         if code not in (0, 1) or "Traceback" in output or "generated an exception" in output:
-            failed.append(f"part {part} (exit {code}, see {run_dir / 'run_drc.log'})")
+            return f"part {part} (exit {code}, see {run_dir / 'run_drc.log'})"
+        return None
+
+    started = time.time()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=cores) as pool:
+        failed = [result for result in pool.map(run, range(parts)) if result]
     if failed:
         raise StudyError(f"the DRC run failed for {', '.join(failed)}")
     return time.time() - started
@@ -259,11 +320,11 @@ def value_box(value):
     return None
 
 
-def violations(arrangements):
-    """{rule: {arrangement index: markers}} over every part, and the rules that every part's report holds."""
+def markers(arrangements, parts):
+    """{arrangement index: [(rule, box in nm relative to the arrangement's origin)]}, and the rules that every part's report holds."""
     found = {}
     every = None
-    for part in range(CORES):
+    for part in range(parts):
         database = rdb.ReportDatabase("")
         database.load(str(report_path(part)))
         rules = {category.name() for category in database.each_category()}
@@ -286,90 +347,242 @@ def violations(arrangements):
             inside = [index for frame, index in frames if frame.contains(box.center())]
             if len(inside) != 1:
                 raise StudyError(f"part {part}: a {rule} marker at {box} lies in {len(inside)} arrangements")
-            found.setdefault(rule, {}).setdefault(inside[0], 0)
-            found[rule][inside[0]] += 1
+            local = box.to_itype(0.001).moved(-arrangements[inside[0]].shift)
+            found.setdefault(inside[0], []).append((rule, (local.left, local.bottom, local.right, local.top)))
     return found, every
 
 
-def ranges(numbers, signed):
-    numbers = sorted(numbers)
+def same(first, second):
+    return all(abs(a - b) <= MATCH for a, b in zip(first, second))
+
+
+def ours(arrangements, found, widths):
+    """{arrangement index: [(rule, box, side)]} for the markers that the kit-only twin lacks, within reach of our
+    cell, and {arrangement index: [(rule, box)]} for those out of reach. Boxes are (left, bottom, right, top) in nm."""
+    by_name = {arrangement.name: index for index, arrangement in enumerate(arrangements)}
+    result = {}
+    elsewhere = {}
+    for index, arrangement in enumerate(arrangements):
+        if arrangement.family == "twin":
+            continue
+        marks = found.get(index, [])
+        if arrangement.family == "pair":
+            if marks:
+                result[index] = [(rule, box, arrangement.key[0]) for rule, box in marks]
+            continue
+        shift = arrangement.anchor
+        twin = [(rule, (left + shift, bottom, right + shift, top))
+                for rule, (left, bottom, right, top) in found.get(by_name[arrangement.twin], [])]
+        mine = arrangement.key[0]
+        for rule, box in marks:
+            if any(rule == other and same(box, shape) for other, shape in twin):
+                continue
+            left, bottom, right, top = box
+            if right < -REACH or left > widths[mine] + REACH or top < -ROW or bottom > 2 * ROW:
+                elsewhere.setdefault(index, []).append((rule, box))
+                continue
+            if arrangement.family == "rows":
+                side = "VDD" if bottom + top >= ROW else "VSS"
+            else:
+                side = "left" if left + right < widths[mine] else "right"
+            result.setdefault(index, []).append((rule, box, side))
+    return result, elsewhere
+
+
+def ranges(numbers):
     spans = []
-    for number in numbers:
+    for number in sorted(set(numbers)):
         if spans and number == spans[-1][1] + 1:
             spans[-1][1] = number
         else:
             spans.append([number, number])
-    text = lambda value: f"{value:+d}" if signed else f"{value}"
-    return ",".join(text(a) if a == b else f"{text(a)}..{text(b)}" for a, b in spans)
+    return ",".join(f"{a:+d}" if a == b else f"{a:+d}..{b:+d}" for a, b in spans)
 
 
-def tables(arrangements, found):
-    lines = ["By rule", f"{'rule':16} {'markers':>8} {'arrangements':>12}"]
-    for rule in sorted(found):
-        lines.append(f"{rule:16} {sum(found[rule].values()):8d} {len(found[rule]):12d}")
-    if not found:
-        lines.append("(no violations)")
+def images(rule):
+    """The arrangement and its mirror images in x and in y, which the deck judges alike."""
+    rail, lower, lower_flip, lower_width, upper, upper_flip, upper_width, offset = rule
+    found = {rule}
+    if rail == "ROW":
+        found.add((rail, upper, MIRROR_X[upper_flip], upper_width, lower, MIRROR_X[lower_flip], lower_width, offset + upper_width - lower_width))
+    else:
+        found.add((rail, lower, MIRROR_X[lower_flip], lower_width, upper, MIRROR_X[upper_flip], upper_width, -offset + lower_width - upper_width))
+    for item in list(found):
+        rail, lower, lower_flip, lower_width, upper, upper_flip, upper_width, offset = item
+        if rail == "ROW":
+            found.add((rail, lower, MIRROR_Y[lower_flip], lower_width, upper, MIRROR_Y[upper_flip], upper_width, offset))
+        else:
+            found.add((rail, upper, MIRROR_Y[upper_flip], upper_width, lower, MIRROR_Y[lower_flip], lower_width, -offset))
+    return found
 
-    families = {}
-    for index, arrangement in enumerate(arrangements):
-        families.setdefault((arrangement.family, arrangement.key), []).append(index)
 
-    lines += ["", "Pairs in two rows, offset of the upper cell in sites (upper x = offset * 0.48 um)",
-              f"{'rail':4} {'rows':6} {'lower':8} {'upper':8} {'offsets':>9} {'hit':>4}  rules and offsets hit"]
-    for (family, key), indexes in families.items():
-        if family == "kit":
+def forbidden(arrangements, marked, widths):
+    """Every arrangement of two cells with a marker of ours, in the table's terms, mirror images included."""
+    sites = {name: value // SITE for name, value in widths.items()}
+    rules = set()
+    for index, marks in marked.items():
+        arrangement = arrangements[index]
+        if not marks:
             continue
-        sharing, filled, lower, lower_flip, upper, upper_flip = key
-        lines.append(row_text(f"{sharing:4} {filled:6} {lower + ' ' + lower_flip:8} {upper + ' ' + upper_flip:8}",
-                              indexes, arrangements, found, True))
-
-    lines += ["", "Our cell between kit neighbours, kit rows sharing VSS below and VDD above, kit row offset in sites",
-              f"{'cell':8} {'kit':15} {'nbr':3} {'rows':4} {'offsets':>9} {'hit':>4}  rules and offsets hit"]
-    for (family, key), indexes in families.items():
-        if family != "kit":
+        if arrangement.family == "pair":
+            rail, filled, lower, lower_flip, upper, upper_flip = arrangement.key
+            if filled == "filled":
+                rules |= images((rail, lower, lower_flip, sites[lower], upper, upper_flip, sites[upper], arrangement.offset))
             continue
-        name, flip, kit, neighbour_flip, row_flip = key
-        lines.append(row_text(f"{name + ' ' + flip:8} {kit:15} {neighbour_flip:3} {row_flip:4}", indexes, arrangements, found, False))
+        mine, kit, flip = arrangement.key
+        for side in {side for _, _, side in marks}:
+            if side == "VDD":
+                rule = ("VDD", mine, "N", sites[mine], kit, flip, sites[kit], arrangement.offset)
+            elif side == "VSS":
+                rule = ("VSS", kit, flip, sites[kit], mine, "N", sites[mine], -arrangement.offset)
+            elif side == "left":
+                rule = ("ROW", kit, flip, sites[kit], mine, "N", sites[mine], sites[kit] + arrangement.offset)
+            else:
+                rule = ("ROW", mine, "N", sites[mine], kit, flip, sites[kit], sites[mine] + arrangement.offset)
+            rules |= images(rule)
+    return rules
+
+
+def table_text(rules):
+    grouped = {}
+    for rail, lower, lower_flip, _, upper, upper_flip, _, offset in rules:
+        grouped.setdefault((rail, lower, lower_flip, upper, upper_flip), []).append(offset)
+    lines = ["# Written by `$PYTHON_EXE studies/nbulay_offsets.py` from its DRC run; do not edit.",
+             "# Two cells in adjacent rows, or side by side in one row (ROW), that break the kit's deck.",
+             "# offset = (upper x - lower x) / site, or (right x - left x) / site in one row, x at the",
+             "# lower left corner of the placed cell as DEF gives it.",
+             f"site {SITE} {ROW}",
+             "# rail lower lower_orient upper upper_orient offsets"]
+    for key in sorted(grouped):
+        lines.append(" ".join(key) + " " + ranges(grouped[key]).replace("+", ""))
+    return "\n".join(lines) + "\n"
+
+
+def digests():
+    lines = []
+    for name in CELLS:
+        done = subprocess.run(["python3", "-m", "bolanes.digest", str(ROOT / "build" / "gds" / f"{name}.gds"), name],
+                              cwd=ROOT, capture_output=True, text=True)
+        if done.returncode != 0 or not done.stdout.startswith(f"digest {name} "):
+            raise StudyError(f"no digest of {name}: {done.stderr.strip() or done.stdout.strip()}")
+        lines.append(done.stdout.strip())
     return lines
 
 
-def row_text(label, indexes, arrangements, found, signed):
-    """The label, how many arrangements the row holds and how many have markers, and the offsets of each rule's."""
-    mine = set(indexes)
-    struck = {index for places in found.values() for index in places if index in mine}
-    details = []
-    for rule in sorted(found):
-        offsets_hit = [arrangements[index].offset for index in found[rule] if index in mine]
-        if offsets_hit:
-            details.append(f"{rule} {ranges(offsets_hit, signed)}")
-    return f"{label} {len(indexes):9d} {len(struck):4d}  {'; '.join(details) or '-'}"
-
-
-def main():
-    parser = argparse.ArgumentParser(description="nBuLay rules between SDMLp cells in adjacent rows")
-    parser.add_argument("--reuse", action="store_true", help="read the reports of the last DRC run instead of running it again")
-    args = parser.parse_args()
-    try:
-        arrangements = build()
-        seconds = None if args.reuse else run_drc()
-        found, rules = violations(arrangements)
-    except StudyError as error:
-        print(f"nbulay_offsets: {error}", file=sys.stderr)
-        return 1
+def printout(arrangements, kits, widths, found, rules, marked, elsewhere, seconds, parts, cores, digest_lines):
     counts = {}
     for arrangement in arrangements:
         counts[arrangement.family] = counts.get(arrangement.family, 0) + 1
-    print("Printed by `$PYTHON_EXE studies/nbulay_offsets.py` from the project root.")
-    print(f"{len(arrangements)} arrangements: {counts['pair']} SDMLp pairs, {counts['baseline']} "
-          f"sg13g2_dfrbp_1 pairs as a baseline, {counts['kit']} with kit neighbours")
-    print("Pairs: sdmlp_and2_1 and sdmlp_xor2_1 in each order, the four left-right flips, every site offset at")
-    print(f"which the cells overlap or come within {REACH / 1000} um, rows sharing VDD or VSS, alone ('bare') or with")
-    print(f"both rows completed by {FILL} to {FILL_MARGIN / 1000} um past the cells ('filled').")
+    lines = ["Printed by `$PYTHON_EXE studies/nbulay_offsets.py` from the project root.",
+             f"{len(arrangements)} arrangements: {counts.get('pair', 0)} SDMLp pairs, {counts.get('rows', 0)} with a kit cell above and below,",
+             f"{counts.get('beside', 0)} with a kit cell on both sides, and {counts.get('twin', 0)} kit-only twins, over {len(kits)} kit cells.",
+             "Our cell is unflipped. A mirror image of an arrangement in x or y is judged alike, so the",
+             f"table below covers the other flips. Rows run {FILL_MARGIN / 1000} um past the cells, completed by {FILL}.",
+             "A marker is ours when the arrangement's twin, with our cell swapped for fill, lacks it.",
+             f"The rule table takes every arrangement with a marker of ours except the bare pairs, since a",
+             "finished row holds a fill cell on every free site."]
     if seconds is not None:
-        print(f"DRC: run_drc.py --mp=1 --run_mode=flat --no_density on {CORES} parts at once, {seconds / 60:.0f} min")
-    print(f"Every part's report holds {len(rules)} rule categories, among them {', '.join(NBULAY_RULES + NMOSI_RULES)}.")
-    print()
-    print("\n".join(tables(arrangements, found)))
+        lines.append(f"DRC: run_drc.py --mp=1 --run_mode=flat --no_density --no_beol on {parts} parts, {cores} at a time, {seconds / 60:.0f} min")
+    lines.append(f"Every part's report holds {len(rules)} rule categories, among them {', '.join(NBULAY_RULES + NMOSI_RULES)}.")
+    lines += ["", "Layer digests of the cells studied (tests/test_nbulay_digest.py compares them with the generator)"]
+    lines += digest_lines
+
+    index_of = {id(arrangement): index for index, arrangement in enumerate(arrangements)}
+    tally = {}
+    for index, marks in marked.items():
+        for rule, _, _ in marks:
+            tally.setdefault(rule, set()).add(index)
+    lines += ["", "Markers of ours by rule", f"{'rule':16} {'markers':>8} {'arrangements':>12}"]
+    for rule in sorted(tally):
+        lines.append(f"{rule:16} {sum(1 for i in tally[rule] for m in marked[i] if m[0] == rule):8d} {len(tally[rule]):12d}")
+    if not tally:
+        lines.append("(none)")
+    outside = sum(len(marks) for marks in elsewhere.values())
+    lines.append(f"Markers farther than {REACH / 1000} um from our cell and not in the twin: {outside}")
+
+    families = {}
+    for arrangement in arrangements:
+        if arrangement.family != "twin":
+            families.setdefault((arrangement.family, arrangement.key), []).append(index_of[id(arrangement)])
+
+    lines += ["", "SDMLp pairs in two rows, offset of the upper cell in sites",
+              f"{'rail':4} {'rows':6} {'lower':9} {'upper':9} {'offsets':>7} {'hit':>4}  rules and offsets hit"]
+    for (family, key), indexes in families.items():
+        if family == "pair":
+            rail, filled, lower, lower_flip, upper, upper_flip = key
+            label = f"{rail:4} {filled:6} {short(lower) + ' ' + lower_flip:9} {short(upper) + ' ' + upper_flip:9}"
+            lines.append(row_text(label, indexes, arrangements, marked, None))
+
+    twin_marks = {arrangement.key: len(found.get(index_of[id(arrangement)], [])) for arrangement in arrangements if arrangement.family == "twin"}
+    lines += ["", "A kit cell above (sharing VDD) and below (sharing VSS) our unflipped cell, offset of the kit cell in sites;",
+              "twin gives the markers of the kit-only twin",
+              f"{'cell':6} {'kit':20} {'flip':4} {'twin':>4} {'offsets':>7} {'hit':>4}  side, rules and offsets hit"]
+    for (family, key), indexes in families.items():
+        if family == "rows":
+            mine, kit, flip = key
+            label = f"{short(mine):6} {kit:20} {flip:4} {twin_marks[('rows', kit, flip)]:4d}"
+            lines.append(row_text(label, indexes, arrangements, marked, ("VDD", "VSS")))
+    lines += ["", "A kit cell on both sides of our unflipped cell, gap in sites",
+              f"{'cell':6} {'kit':20} {'flip':4} {'twin':>4} {'gaps':>7} {'hit':>4}  side, rules and gaps hit"]
+    for (family, key), indexes in families.items():
+        if family == "beside":
+            mine, kit, flip = key
+            label = f"{short(mine):6} {kit:20} {flip:4} {twin_marks[('beside', kit, flip)]:4d}"
+            lines.append(row_text(label, indexes, arrangements, marked, ("left", "right")))
+    return lines
+
+
+def row_text(label, indexes, arrangements, marked, sides):
+    """The label, how many arrangements the row holds and how many have markers of ours, and where."""
+    struck = [index for index in indexes if marked.get(index)]
+    details = []
+    for side in sides or (None,):
+        by_rule = {}
+        for index in struck:
+            for rule, _, where in marked[index]:
+                if sides is None or where == side:
+                    by_rule.setdefault(rule, set()).add(arrangements[index].offset)
+        if by_rule:
+            text = "; ".join(f"{rule} {ranges(offsets)}" for rule, offsets in sorted(by_rule.items()))
+            details.append(f"{side} {text}" if side else text)
+    return f"{label} {len(indexes):7d} {len(struck):4d}  {' / '.join(details) or '-'}"
+
+
+def klayout():
+    global db, rdb
+    try:
+        import klayout.db
+        import klayout.rdb
+    except ImportError:
+        raise StudyError("no klayout module; run the study with $PYTHON_EXE") from None
+    db, rdb = klayout.db, klayout.rdb
+
+
+def main():
+    parser = argparse.ArgumentParser(description="nBuLay rules between SDMLp cells and the kit's row cells")
+    parser.add_argument("--cores", type=int, default=DEFAULT_CORES, help="DRC runs side by side, one core each")
+    parser.add_argument("--parts", type=int, default=DEFAULT_PARTS, help="parts the grid is cut into")
+    parser.add_argument("--kit", nargs="*", default=None, help="study only these kit cells; no table is written")
+    parser.add_argument("--reuse", action="store_true",
+                        help="read the reports of the last DRC run, made with the same arguments, instead of running it again")
+    args = parser.parse_args()
+    if args.cores < 1 or args.parts < 1:
+        parser.error("--cores and --parts must be at least 1")
+    try:
+        klayout()
+        digest_lines = digests()
+        arrangements, kits, widths = build(args.parts, args.kit, write=not args.reuse)
+        seconds = None if args.reuse else run_drc(args.parts, args.cores)
+        found, rules = markers(arrangements, args.parts)
+        marked, elsewhere = ours(arrangements, found, widths)
+        table = forbidden(arrangements, marked, widths)
+    except StudyError as error:
+        print(f"nbulay_offsets: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(printout(arrangements, kits, widths, found, rules, marked, elsewhere, seconds, args.parts, args.cores, digest_lines)))
+    if args.kit is None:
+        TABLE.write_text(table_text(table))
+        print(f"\nWrote {len(table)} forbidden arrangements to {TABLE.relative_to(ROOT)}.")
     return 0
 
 

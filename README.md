@@ -82,10 +82,21 @@ which is a complete example.
 Three things a user must know today. The Liberty files have functions, pins and areas but
 no timing arcs yet, so static timing sees no delay through our cells. The return to the
 spacer is never timed by STA, and a block budgets it from the benches' spacer figure. And
-two arrangements of SDMLp cells break the kit's deck (doc/design.rst, Floorplan), two of
-our cells in rows that share VDD and overlap by exactly one site, and sg13g2_dfrbp_1 in
-the row above one of our cells at some offsets. The flow does not avoid them by itself,
-so run the kit's DRC on the final GDS.
+our cells cannot go everywhere a kit cell can. `block/forbidden_arrangements.txt` lists
+the pairs of cells in adjacent rows that break the kit's deck (doc/design.rst, Forbidden
+arrangements), two of our cells in rows that share VDD and overlap by exactly one site,
+and some kit flip-flops in the row above one of ours at some offsets. The flow does not
+avoid them by itself, so a design sets the same hook as `block/config.mk`, which moves a
+cell out of any listed arrangement after detailed placement and fixes the cells the table
+names, and checks its final database.
+
+```make
+export POST_DETAIL_PLACE_TCL = $(BOLANES)/block/arrangements.tcl
+```
+
+```sh
+python3 $BOLANES/block/arrangements.py check --rules $BOLANES/block/forbidden_arrangements.txt --odb 6_final.odb
+```
 
 ## Tools
 

@@ -3,12 +3,14 @@
 Short studies that settle a question about the cells. Each script runs from the project
 root, fails with a message when a tool, file or value is missing, and prints a table; the
 `.txt` beside it is its printout from the run that doc/design_review.rst quotes. None of
-them runs in CI, apart from the tests of their arithmetic in tests/test_review_cases.py.
+them runs in CI, apart from the tests of their arithmetic in tests/test_review_cases.py and
+tests/test_nbulay_digest.py, which fails when the drawn NWell, nBuLay, Activ or pSD of a
+cell no longer matches the digest in the nBuLay study's printout.
 
 | script | question |
 |---|---|
 | `python3 -m studies.early_evaluation` | does sdmlp_and2_1 evaluate before its later input pair arrives (second review, case 1) |
-| `$PYTHON_EXE studies/nbulay_offsets.py` | which site offsets and flips of SDMLp cells and kit cells in adjacent rows break the nBuLay rules (case 2); about 21 minutes on four cores |
+| `$PYTHON_EXE studies/nbulay_offsets.py --cores N` | which site offsets and flips of SDMLp cells and every kit row cell, in adjacent rows or side by side, break the kit's deck (case 2, R14); it also writes block/forbidden_arrangements.txt; 74 minutes on six cores (`--cores 6`), 24 parts of about 1.2 GB each |
 | `python3 -m studies.input_pair_capacitance` | how far the paired nets of the extracted cells differ in wiring capacitance today (case 4) |
 
 They read what `make` builds: build/gds for the layouts and build/extracted for the
