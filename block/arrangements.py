@@ -73,19 +73,28 @@ class Rule:
 
 
 @dataclasses.dataclass(frozen=True)
+class Ending:
+    """Where the row that shares a rail with a cell may not start or stop being taken."""
+    rail: str
+    master: str
+    orient: str
+    side: str
+    offsets: frozenset
+    where: str
+
+
+@dataclasses.dataclass(frozen=True)
 class Table:
     site_nm: int
     height_nm: int
     rules: tuple
+    endings: tuple = ()
 
     @property
     def masters(self):
-        return {rule.lower for rule in self.rules} | {rule.upper for rule in self.rules}
+        return ({rule.lower for rule in self.rules} | {rule.upper for rule in self.rules}
+                | {ending.master for ending in self.endings})
 
-    @property
-    def reach(self):
-        """The largest offset of any rule, in sites."""
-        return max(abs(offset) for rule in self.rules for offset in rule.offsets)
 
 
 def parse_offsets(text, where):
@@ -123,6 +132,7 @@ def check_rail(rail, lower_orient, upper_orient, offsets, where):
 def parse_table(path):
     site = None
     rules = []
+    endings = []
     for index, line in enumerate(read(path, "rule table").splitlines(), 1):
         where = f"{path}:{index}"
         fields = line.split()
@@ -139,6 +149,20 @@ def parse_table(path):
                 raise ArrangementError(f"{where}: the site must have a positive width and height")
             continue
 
+        if fields[0] == "END":
+            if len(fields) != 6:
+                raise ArrangementError(f"{where}: expected 'END <rail> <cell> <orient> <side> <offsets>', "
+                                       f"got {line.strip()!r}")
+            _, rail, master, orient, side, offsets = fields
+            if rail not in RAILS:
+                raise ArrangementError(f"{where}: rail {rail} is not VDD or VSS")
+            if orient not in ORIENTS.values():
+                raise ArrangementError(f"{where}: orient {orient} is not one of N, FN, FS, S")
+            if side not in ("left", "right"):
+                raise ArrangementError(f"{where}: side {side} is not left or right")
+            endings.append(Ending(rail, master, orient, side, parse_offsets(offsets, where), where))
+            continue
+
         if len(fields) != 6:
             raise ArrangementError(f"{where}: expected '<rail> <lower> <orient> <upper> <orient> <offsets>', "
                                    f"got {line.strip()!r}")
@@ -151,7 +175,7 @@ def parse_table(path):
         raise ArrangementError(f"{path}: no 'site <site width nm> <row height nm>' line")
     if not rules:
         raise ArrangementError(f"{path}: no rule")
-    return Table(site[0], site[1], tuple(rules))
+    return Table(site[0], site[1], tuple(rules), tuple(endings))
 
 
 # placement dump
@@ -164,6 +188,7 @@ class Row:
     site_width: int
     height: int
     count: int
+    orient: str = "R0"
 
     @property
     def end(self):
@@ -219,8 +244,10 @@ def parse_placement(text, source):
         elif kind == "master" and len(fields) == 2:
             masters.add(fields[1])
         elif kind == "row" and len(fields) == 10:
-            name, _site, x, y, _orient, width, height, count, spacing = fields[1:]
-            row = Row(name, *(integer(value, where) for value in (x, y, width, height, count)))
+            name, _site, x, y, orient, width, height, count, spacing = fields[1:]
+            if orient not in ORIENTS:
+                raise ArrangementError(f"{where}: row {name} has orient {orient}, not one of R0, MY, MX, R180")
+            row = Row(name, *(integer(value, where) for value in (x, y, width, height, count)), orient)
             if integer(spacing, where) != row.site_width:
                 raise ArrangementError(f"{where}: row {name} steps {spacing} dbu with a site {width} dbu wide")
             rows.append(row)
@@ -304,8 +331,43 @@ class Arrangements:
                 if (instance.x - row.x) % self.site:
                     raise ArrangementError(f"instance {instance.name} at x {instance.x} is off the sites of "
                                            f"row {row.name}")
+                if (instance.orient in VDD_ON_TOP) != (ORIENTS[row.orient] in VDD_ON_TOP):
+                    raise ArrangementError(f"instance {instance.name} is {instance.orient} in row {row.name}, "
+                                           f"which is {ORIENTS[row.orient]}, so its rails do not meet the row's")
                 return row
         raise ArrangementError(f"instance {instance.name} at ({instance.x}, {instance.y}) is in no row")
+
+    def taken(self, y, start, stop):
+        """For each site from start to stop in the row at y, whether a row is there and an instance takes it."""
+        result = []
+        for x in range(start, stop, self.site):
+            in_row = any(row.y == y and row.x <= x < row.end for row in self.placement.rows)
+            result.append(in_row and any(other.y == y and other.x <= x < other.x + other.width
+                                         for other in self.placed))
+        return result
+
+    def endings(self):
+        """(instance, ending rule, offset) for every place where a shared row starts or stops being taken
+        at an offset that the table forbids."""
+        found = []
+        for instance in self.ruled:
+            for ending in self.table.endings:
+                if (instance.master, instance.orient) != (ending.master, ending.orient):
+                    continue
+                above = (ending.rail == "VDD") == (instance.orient in VDD_ON_TOP)
+                y = instance.y + self.height if above else instance.y - self.height
+                reach = max(abs(offset) for offset in ending.offsets) + 1
+                start = instance.x - reach * self.site
+                taken = self.taken(y, start, instance.x + (reach + 1) * self.site)
+                if not any(taken):
+                    continue
+                for index in range(1, len(taken)):
+                    offset = (start - instance.x) // self.site + index
+                    stops = taken[index - 1] and not taken[index]
+                    starts = taken[index] and not taken[index - 1]
+                    if offset in ending.offsets and ((ending.side == "left" and stops) or (ending.side == "right" and starts)):
+                        found.append((instance, ending, offset))
+        return found
 
     def neighbours(self, instance):
         """Every ruled instance that can form a pair with this one, as (lower, upper)."""
@@ -450,15 +512,21 @@ def check(table, placement, source):
     if not arrangements.ruled:
         raise ArrangementError(f"{source} holds no instance of a master in the table, so there is nothing to check")
     forbidden = arrangements.forbidden()
-    if forbidden:
+    endings = arrangements.endings()
+    if forbidden or endings:
         for pair in forbidden:
             rows = [arrangements.row_of(instance).name for instance in (pair.lower, pair.upper)]
             print(f"arrangements: forbidden {describe(pair)}, rows {rows[0]} and {rows[1]}, by {pair.rule.where}",
                   file=sys.stderr)
-        print(f"arrangements: {len(forbidden)} forbidden pairs in {source}", file=sys.stderr)
+        for instance, ending, offset in endings:
+            what = "stops being taken" if ending.side == "left" else "starts being taken"
+            print(f"arrangements: the row sharing {ending.rail} with {instance.name} ({instance.master} {instance.orient}) "
+                  f"{what} at offset {offset} sites, by {ending.where}", file=sys.stderr)
+        print(f"arrangements: {len(forbidden)} forbidden pairs and {len(endings)} forbidden row ends in {source}",
+              file=sys.stderr)
         return 1
     print(f"arrangements: {len(placement.instances)} instances read, {arrangements.within_reach()} pairs "
-          f"within reach of a rule, 0 forbidden")
+          f"within reach of a rule, 0 forbidden, no forbidden row end")
     return 0
 
 

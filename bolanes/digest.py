@@ -12,7 +12,11 @@ import sys
 
 import gdstk
 
-LAYERS = {"NWell": (31, 0), "nBuLay": (32, 0), "Activ": (1, 0), "pSD": (14, 0)}
+LAYERS = {"NWell": (31, 0), "nBuLay": (32, 0), "Activ": (1, 0), "pSD": (14, 0),
+          "nBuLay:block": (32, 21), "PWell:block": (46, 21), "RES": (24, 0)}
+# A cell must draw these; the others, which the deck subtracts from the nBuLay it
+# generates or from the PWell, are digested empty when absent.
+REQUIRED = ("NWell", "nBuLay", "Activ", "pSD")
 
 
 class DigestError(Exception):
@@ -47,10 +51,36 @@ def cell_digests(path, name):
     digests = {}
     for layer, (number, datatype) in LAYERS.items():
         shapes = [p for p in cell.get_polygons(depth=None) if (p.layer, p.datatype) == (number, datatype)]
-        if not shapes:
+        if not shapes and layer in REQUIRED:
             raise DigestError(f"{name} draws nothing on {layer} ({number}/{datatype})")
         digests[layer] = layer_digest(shapes)
     return digests
+
+
+def kit_sources(pdk):
+    """The kit's cell layouts and the KLayout deck that the study runs, as lists of files."""
+    root = pathlib.Path(pdk) / "ihp-sg13g2"
+    layouts = [root / "libs.ref" / "sg13g2_stdcell" / "gds" / "sg13g2_stdcell.gds"]
+    drc = root / "libs.tech" / "klayout" / "tech" / "drc"
+    deck = sorted(path for path in drc.rglob("*") if path.is_file() and path.suffix in (".drc", ".py", ".json"))
+    if not deck:
+        raise DigestError(f"no deck under {drc}")
+    return {"kit": layouts, "deck": deck}
+
+
+def source_lines(pdk):
+    """Digest lines of the kit's layouts and deck, with paths relative to PDK_ROOT."""
+    lines = []
+    for kind, paths in kit_sources(pdk).items():
+        relative = [path.relative_to(pdk) for path in paths]
+        digest = hashlib.sha256()
+        for name, path in zip(relative, paths):
+            try:
+                digest.update(str(name).encode() + b"\0" + hashlib.sha256(path.read_bytes()).digest())
+            except OSError as error:
+                raise DigestError(f"can't read {path}: {error.strerror}") from None
+        lines.append(f"source {kind} {digest.hexdigest()[:16]}")
+    return lines
 
 
 def line(name, digests):
@@ -66,6 +96,13 @@ def read_printout(path):
     found = {}
     for number, text_line in enumerate(text.splitlines(), 1):
         fields = text_line.split()
+        if fields[:1] == ["source"]:
+            if len(fields) != 3 or fields[1] not in ("kit", "deck") or len(fields[2]) != 16:
+                raise DigestError(f"{path}:{number}: unread source line {text_line.strip()!r}")
+            if fields[1] in found:
+                raise DigestError(f"{path}:{number}: a second digest of {fields[1]}")
+            found[fields[1]] = fields[2]
+            continue
         if not fields or fields[0] != "digest":
             continue
         pairs = dict(zip(fields[2::2], fields[3::2]))
@@ -75,17 +112,23 @@ def read_printout(path):
         if fields[1] in found:
             raise DigestError(f"{path}:{number}: a second digest of {fields[1]}")
         found[fields[1]] = pairs
-    if not found:
+    if not any(isinstance(value, dict) for value in found.values()):
         raise DigestError(f"{path} holds no digest line")
     return found
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="digests of a cell's drawn NWell, nBuLay, Activ and pSD")
-    parser.add_argument("gds", help="layout file")
-    parser.add_argument("cell", help="cell name")
+    parser.add_argument("gds", nargs="?", help="layout file")
+    parser.add_argument("cell", nargs="?", help="cell name")
+    parser.add_argument("--sources", metavar="PDK_ROOT", help="print the digests of the kit's layouts and deck instead")
     args = parser.parse_args(argv)
+    if not args.sources and not (args.gds and args.cell):
+        parser.error("give a layout and a cell, or --sources")
     try:
+        if args.sources:
+            print("\n".join(source_lines(args.sources)))
+            return 0
         print(line(args.cell, cell_digests(pathlib.Path(args.gds), args.cell)))
     except DigestError as error:
         print(f"digest: {error}", file=sys.stderr)

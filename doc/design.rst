@@ -116,7 +116,7 @@ All numbers below are in um from the cell's lower left corner.
      - 0.85 wide on the sides and below, 1.01 above
      - nmosi.d, at least 0.62 and unbroken
    * - nBuLay band along VDD
-     - x 0 to 12.96, y 2.75 to 3.78
+     - x 0 to 13.44, y 2.75 to 3.78
      - NBL.a and NBL.b across rows, see below
    * - pre-discharge PMOS
      - x 7.14 to 9.48, y 2.06 to 2.56
@@ -157,79 +157,99 @@ Forbidden arrangements
 `studies/nbulay_offsets.py` lays our cells against every row cell of sg13g2_stdcell, the
 fill and decap cells included, in the row above (sharing VDD), in the row below (sharing
 VSS) and beside, at every site offset that brings the two within 3 um and in every flip,
-and against each other across both rails. It runs the kit's deck on all of them and counts
-a marker as ours only when the same arrangement with our cell swapped for sg13g2_fill_1
-lacks it. Its printout, `studies/nbulay_offsets.txt`, is from the cells of this commit
-(23,512 arrangements over the kit's 84 cells, 74 minutes on six cores). The arrangements it finds failing go into `block/forbidden_arrangements.txt`.
+against each other across both rails, and under rows that end near them. It runs the kit's
+deck on all of them and counts a marker as ours only when the same arrangement with our
+cell swapped for sg13g2_fill_1 lacks it. Its printout, `studies/nbulay_offsets.txt`, is
+from the cells of this commit (13,200 arrangements over the kit's 84 cells, 35 minutes on
+seven cores). What it finds failing goes into
+`block/forbidden_arrangements.txt`.
 
 .. list-table::
    :header-rows: 1
 
    * - arrangement
      - rule
-     - offsets of the upper cell, in sites, our cell unflipped below
+     - offsets, in sites, our cell unflipped below
    * - two SDMLp cells in rows that share VDD, rows completed with fill
      - nmosi.d
-     - -27 and +27, an overlap of one site
+     - -27 and +27 for the upper cell, an overlap of one site
    * - sg13g2_dfrbp_1, _2, sg13g2_dfrbpq_1, _2, sg13g2_sdfrbp_1, _2 and sg13g2_sdfrbpq_1, _2
        in the row above
      - NBL.b
-     - 6 or 7 offsets in each flip, in two runs of three or four
+     - 6 or 7 offsets of the kit cell in each flip, in two runs of three or four
    * - sg13g2_dlhrq_1 and sg13g2_lgcp_1 in the row above
      - NBL.b
-     - 6 or 7 offsets in each flip, in two runs of three or four
+     - 6 or 7 offsets of the kit cell in each flip, in two runs of three or four
+   * - the row above taken up to a site edge and free beyond it, or free up to it and taken
+       beyond, rows completed with fill elsewhere
+     - NBL.b
+     - an edge from -1 to +1 for a row taken on the left, from +27 to +29 for one taken on
+       the right
 
-Nothing else gives a marker of ours. No kit cell fails in the row below or beside, the fill
-and decap cells included, and pairs of our cells across VSS are clean. The offsets of each
-cell and flip are in the printout. sdmlp_and2_1 and sdmlp_xor2_1 give the same results, as
-their digests say they should, since they share one placement. An earlier form of the study
-repeated one kit cell along the whole row above and found sg13g2_dfrbp_1 failing at site
-phases 7 to 9 and 12 to 14 of its 29 sites in flip FS, the same places as the offsets -22 to
--20 and +12 to +14 that the present form finds.
+Nothing else gives a marker of ours. No kit cell fails in the row below or beside, pairs
+of our cells across VSS are clean, and so is a row below that ends anywhere near ours. A row
+above that ends at our edge is what a row cut for a macro, or a flow without fill, leaves. The offsets of each cell and flip are in the
+printout. sdmlp_xor2_1 draws the same wells, implants and active as sdmlp_and2_1, as their
+digests show, so the kit families run on sdmlp_and2_1 alone. The previous run, on the same
+floorplan, ran them on both and found the same offsets for each.
 
-No floorplan inside the row clears these, and the reason is worth knowing. The kit's deck
-generates nBuLay under every NWell at least 2.99 um wide (shrunk by 1.495 um, grown by
-0.495 um). Our island needs a hole in the NWell, and the hole's top cannot come lower than
-2.60 um. nBuLay starts at 0.82 um (NBL.e, 1.0 um above the N+ Activ that fill cells and
-flip-flops in the row below draw 0.18 um from the VSS line), the island Activ sits 1.24 um
-higher (nmosi.b), it is at least 0.15 um tall (Act.a), and the NWell keeps 0.39 um from it
-(nmosi.c). Ours is at 2.77 um, with 0.32 um pass devices. Above the hole the NWell runs up
-only to where the cell in the row above starts its own, so the deck generates nBuLay there
-only if that cell's NWell starts within 1.80 um of its VSS edge (1.97 um with the smallest
-island). The eight flip-flops above start theirs at 2.215 um over a stretch 2.95 um wide,
-sg13g2_dlhrq_1 at 1.87 um and sg13g2_lgcp_1 at 1.89 um, and no other kit cell starts above
-1.80 um. Where that stretch partly overlaps our hole, the generated strip above
-our band has a gap narrower than NBL.b's 1.5 um. We cannot draw nBuLay into the row above
-to close it, because it would lie under the neighbour's PMOS (R1).
+The markers come from how the kit's deck makes nBuLay. It generates nBuLay under every
+NWell 2.99 um wide or more (shrunk by 1.495 um and grown by 0.495 um), which in rows that
+share VDD is the strip from 2.75 to 4.81 um that our band matches. Our island needs a hole
+in the NWell, up to 2.77 um, and above the hole the NWell runs only to where the cell in
+the row above starts its own. Beside a kit cell whose NWell starts 1.75 um from its VSS
+edge, as most do, the deck still generates a thin strip above the hole from 3.77 um, which
+our band meets. The ten cells above start theirs higher over part of their width (the
+flip-flops at 1.835, 1.85 and 2.215 um, sg13g2_dlhrq_1 at 1.87 um, sg13g2_lgcp_1 at 1.89 um).
+Where such a stretch ends 0.7 to 1.7 um beside our hole, the strip above the hole and the
+kit cell's own strip leave a notch narrower than NBL.b's 1.5 um. No other kit cell starts
+its NWell above 1.80 um.
 
-Two of our cells across VDD shadow each other the same way. Between two holes the NWell is
-only 2.02 um tall, nothing is generated there, and so the two drawn bands must meet at the
-rail. Where two drawn shapes meet across the rail over less than 0.62 um, NWell over nBuLay
-has a neck that nmosi.d flags, and since offsets step by 0.48 um, any shape that meets its
-mirror image does so over 0.48 um or less at some offset. With the full-width band this
-happens at one offset only, the one-site overlap.
+The floorplan can trade these for arrangements among our own cells, but it cannot clear
+both. Raising the hole's top to 2.93 um, which nmosi.c allows, keeps the NWell above it
+under 2.99 um beside any kit cell (the lowest, sg13g2_sdfrbp_1, starts at 1.65 um), so the
+deck never generates nBuLay there. A run of the kit's deck during the review of this
+change found all ten cells clean with it at every offset and flip. Two of our cells across
+VDD then fail NBL.b at -16 to -14, -4 to -2, +2 to +4 and +14 to +16 besides -27 and +27,
+because the other cell's band now covers the bare stretch above the hole only in part, and
+signoff's abutment item fails on its present list (`signoff run --only abutment` on that
+variant, NBL.b twice). We keep the lower hole. In a dual-rail block our cells meet each
+other across VDD far more often than they meet these ten cells, and the placement hook
+below moves a kit cell more cheaply than one of ours. The one-site overlap stays in either
+floorplan. Between two holes the NWell is only 2.02 um tall and nothing is generated, so the
+two drawn bands must meet at the rail. Where two drawn shapes meet across the rail over
+less than 0.62 um, NWell over nBuLay has a neck that nmosi.d flags, and since offsets step
+by 0.48 um, any shape that meets its mirror image does so over 0.48 um or less at some
+offset. We cannot draw nBuLay into the row above instead, because it would lie under the
+neighbour's PMOS (R1).
 
 So the rule goes into the flow. `block/arrangements.tcl` runs after detailed placement as
 ORFS's POST_DETAIL_PLACE_TCL. It dumps the placement and asks `block/arrangements.py` for
 the forbidden pairs. For each it moves one cell, the kit cell rather than ours and never
 one that is FIRM, by the fewest sites (at most 60) to a free place where it forms no
 forbidden pair, and legalises again with detailed_placement, for at most five rounds. It
-then sets FIRM on every cell whose master the table names, because CTS and global route
-legalise again and filler insertion follows, and any of them could slide a cell back. `make
-block` ends with `python3 block/arrangements.py check`, which reads the final database and
-fails on any forbidden pair, on a database it cannot read, or on an instance off the rows.
+then sets FIRM on every cell whose master the table names, so that CTS, global route and
+filler insertion cannot slide one back. FIRM does not stop timing repair from swapping a
+flip-flop for another drive in place, whose forbidden offsets differ, and marking the cells
+don't-touch stops CTS from connecting their clock pins, so a design that uses the flagged
+flip-flops lists their other drives in DONT_USE_CELLS. The platform already lists
+sg13g2_dfrbp_2, so our block, which uses sg13g2_dfrbp_1 only, needs nothing more.
+`make block` ends with `python3 block/arrangements.py check`, which reads the final
+database and fails on any forbidden pair, on a row that shares a rail with one of our
+cells and ends where the table forbids, on a cell flipped against its row, on a database
+it cannot read, and on an instance off the rows.
 
 Signoff's abutment item lays our cells beside and across the rails from every cell of
-`library.abuts` in one array, at whatever offsets the array gives. With every kit cell
-that the study flags added to the list, its array lays two of our cells one site apart
-across VDD and flip-flops and sg13g2_lgcp_1 at failing offsets above ours, and the item
-fails (`signoff run --only abutment` with the ten cells added, NBL.b seven times and
-nmosi.d once). We keep the earlier list, whose array happens to lay no forbidden
-arrangement, and tests/test_nbulay_study.py holds the longer list as an expected failure.
-At a release signoff lays 5,000 junctions instead of 500, so this floorplan cannot pass
-the item then. Getting there needs a decision in the plan. The plain cells could keep their
-pass network in the substrate PWell, since their island is tied to VSS anyway, the `_bb`
-cells could span two rows, or the specification could admit a placement rule.
+`library.abuts` in one array, at whatever offsets the array gives. With the ten cells added
+to the list, its array lays two of our cells one site apart across VDD and three of the ten
+cells at failing offsets above ours, and the item fails (`signoff run --only abutment` with
+the ten cells added, NBL.b seven times and nmosi.d once). We keep the earlier list, whose
+array happens to lay no forbidden arrangement, and tests/test_nbulay_study.py holds the
+longer list as an expected failure. At a release signoff lays 5,000 junctions instead of
+500, so this floorplan cannot pass the item then. Getting there needs a decision in the
+plan. The plain cells could keep their pass network in the substrate PWell, since their
+island is tied to VSS anyway, the `_bb` cells could span two rows, or the specification
+could admit a placement rule.
 
 Power grid clearance
 --------------------
@@ -460,13 +480,14 @@ The run of this commit, `make block`, gave the figures below.
    * - cells set FIRM after detailed placement
      - 15, the 7 SDMLp cells that were not yet FIRM and the 8 sg13g2_dfrbp_1
    * - final database, `block/arrangements.py check`
-     - 249 instances, 22 pairs within reach of a forbidden range, none forbidden
+     - 249 instances, 22 pairs within reach of a forbidden range, none forbidden, no
+       forbidden row end
    * - flow time on two threads
      - about 2 minutes
 
 The placer chose no forbidden arrangement in this run, so the hook moved nothing here.
 tests/test_arrangements.py runs the same hook in OpenROAD on a DEF with two of our cells
-one site apart across VDD, where it moves one and the check then passes.
+one site apart across VDD, where it moves one, and the check passes once fill is in.
 
 `block/pair_capacitance.txt` lists the extracted capacitance of every dual-rail pair after
 routing. In this run the largest difference is 2.86 fF, on the converter pair d5 and d5_n,

@@ -3,8 +3,9 @@ Design review of the bolanes plan
 
 The plan's review gave ten findings, R1 to R10, a review of the revised order gave R11 to
 R15, and a later reading of the plan and the specification gave five more cases. A review
-of the change that made pins reachable and added the routed block gave C1 to C8. This page carries every one of them, what we did about
-it, and the test or signoff item that covers it. A finding whose part is not built yet says
+of the change that made pins reachable and added the routed block gave C1 to C8, and a review
+of the change that enforces the forbidden arrangements gave D1 to D11. This page carries every
+one of them, what we did about it, and the test or signoff item that covers it. A finding whose part is not built yet says
 which step of the plan's order of work brings it.
 
 Findings of the plan's review
@@ -138,7 +139,8 @@ parts gave five more findings.
        arrangements), so the block enforces the rule. block/arrangements.tcl runs after
        detailed placement, moves one cell of each pair that block/forbidden_arrangements.txt
        forbids, legalises again, and then sets FIRM on every cell whose master the table
-       names, so CTS, global route and filler insertion leave them. `make block` ends with
+       names, so CTS, global route and filler insertion leave them in place. Timing repair can
+       still swap a flip-flop's drive in place (D4). `make block` ends with
        `block/arrangements.py check` on the final database, which fails on any forbidden pair.
      - tests/test_arrangements.py (table, pairs just inside and outside each range in both
        orders, moves, a missing or garbled database, and the hook run by OpenROAD on a DEF
@@ -245,6 +247,103 @@ the block, and found eight faults, none of them high. Each is fixed or listed be
      - All three are brought up to date with this change.
      - doc/design.rst, README, this page
 
+Findings of the review of the forbidden-arrangement change
+---------------------------------------------------------
+
+One reviewer who had no part in the change read the issue's requirements and the change,
+and ran the kit's deck, the tests and OpenROAD on copies of the tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix, or why none
+     - covered by
+   * - D1
+     - high
+     - A row above that ends within about a site of our cell's edge, as a row cut for a macro
+       does, or a gap left unfilled there, gives NBL.b, and neither the study, the table nor
+       the check saw it.
+     - The study lays the rows above and below ending and starting at every site within
+       reach. Rows above that end at -1 to +1 sites from our left edge, or start at +27 to
+       +29, fail NBL.b, and no other edge does. The table's END lines name the forbidden edges, and the check
+       fails on them. The README asks users to run the kit's DRC on the final GDS as well.
+     - tests/test_arrangements.py (row ends just inside and outside the range, on the row
+       that shares the rail only, a full row and none); studies/nbulay_offsets.txt
+   * - D2
+     - high
+     - The design said no floorplan clears the arrangements and explained the notch wrongly.
+       Raising the hole's top to 2.93 um clears all ten kit cells.
+     - The explanation is corrected and the trade is written out in doc/design.rst
+       (Forbidden arrangements). With the higher hole two of our cells across VDD fail at
+       eight more offsets and signoff's abutment item fails on its present list, so we keep
+       the lower hole. No floorplan clears both, because of the one-site overlap.
+     - doc/design.rst; `signoff run --only abutment` on the variant
+   * - D3
+     - high
+     - `library.abuts` still lacks the ten cells the study flags, and the abutment item
+       passes on a list chosen for it.
+     - Not fixed. With the ten cells the item fails on arrangements that no floorplan in the
+       row can clear, and the pending list takes no new row but a tool's, so the list stays
+       and the longer one is an expected failure in CI. This needs a decision in the plan.
+     - still open and listed: tests/test_nbulay_study.py (expected failure), doc/design.rst
+   * - D4
+     - medium
+     - Timing repair swaps a FIRM sg13g2_dfrbpq_1 for sg13g2_dfrbpq_2 in place, whose
+       forbidden offsets differ, after the hook has passed it.
+     - Partly fixed. Marking the cells don't-touch stopped CTS, which must connect their
+       clock pins (ODB-0370 in a block run), so the README and doc/design.rst ask a design to
+       list the other drives of the flagged flip-flops in DONT_USE_CELLS. The platform lists
+       sg13g2_dfrbp_2 already, which covers our block. The final check fails on any swap
+       that lands in a forbidden place.
+     - the check on the final database; still open for designs that leave the other drives
+       usable
+   * - D5
+     - medium
+     - The digest leaves out nBuLay:block and PWell:block, which the deck uses, and the kit's
+       layouts and deck, and `--reuse` prints fresh digests over old reports.
+     - The digest covers nBuLay:block, PWell:block and RES as well, the printout carries
+       digests of the kit's layouts and deck, and `--reuse` refuses reports made for other
+       digests.
+     - tests/test_nbulay_digest.py
+   * - D6
+     - low
+     - The beside family compared its markers with the twin's at the wrong place.
+     - Each kit cell of a beside arrangement is compared at its own place.
+     - tests/test_nbulay_study.py
+   * - D7
+     - low
+     - Markers out of reach were only counted.
+     - They stop the study.
+     - tests/test_nbulay_study.py
+   * - D8
+     - low
+     - The hook and the check need every LEF of ours that the table names, and a design
+       with its own POST_DETAIL_PLACE_TCL gets no enforcement.
+     - The README says to read all of our LEFs and how to call `arrangements::enforce` from
+       another hook. The demand stays, since a missing master could hide a wrong table.
+     - README
+   * - D9
+     - low
+     - The check never compared a cell's orientation with its row's.
+     - It fails on a cell flipped against its row.
+     - tests/test_arrangements.py
+   * - D10
+     - low
+     - Some limits were tested on one side only.
+     - Tests added for the VSS rule at 2 and 4, the second range at 11, 12, 14 and 15, and
+       the ROW rule at 3 and 5.
+     - tests/test_arrangements.py
+   * - D11
+     - low
+     - The README called all ten cells flip-flops, and the floorplan table gave the band as
+       ending at 12.96 um.
+     - Both corrected.
+     - README, doc/design.rst
+
 Cases from a second review of the plan
 --------------------------------------
 
@@ -278,7 +377,8 @@ the plan as written, and each line below says what we ran to show it.
      - The cell draws nBuLay across its whole width from y = 2.75 um, the lower half of
        the strip the kit generates about each shared VDD rail, and its side NWell keeps the
        kit's profile. studies/nbulay_offsets.py lays every kit row cell above, below and
-       beside our cells, and our cells against each other, 23,512 arrangements. The case's
+       beside our cells, our cells against each other, and rows that end near them, 13,200
+       arrangements. The case's
        offsets (13 to 15 sites) are clean, and so is every kit cell below or beside. Two kinds of
        arrangement still fail, two of our cells one site apart across VDD (nmosi.d), and
        ten kit cells whose NWell starts above 1.80 um from their VSS edge in the row above

@@ -62,7 +62,7 @@ class Arrangement:
     offset: int
     name: str
     twin: str = None          # name of the kit-only twin, for kit families
-    anchor: int = 0           # x of the kit cell, nm, to compare markers with the twin's
+    anchors: tuple = (0,)     # x of each kit cell, nm, where the twin's markers are compared
     box: object = None
     shift: object = None
     part: int = 0
@@ -155,6 +155,37 @@ def beside_layout(layout, widths, cell, ours, kit, flip, gap, start, stop):
     fill_row(cell, fill, "FS", -ROW, start, stop, [], widths)
 
 
+def ends_layout(layout, widths, cell, ours, side, edge, start, stop):
+    """Our cell (or fill) in a filled middle row, with the rows above and below holding fill only on one side of edge."""
+    fill = layout.cell(FILL)
+    taken = []
+    if ours is not None:
+        place(cell, layout.cell(ours), "N", 0, 0, widths)
+        taken = [(0, widths[ours])]
+    fill_row(cell, fill, "N", 0, start, stop, taken, widths)
+    covered = (start, edge) if side == "left" else (edge, stop)
+    for y in (ROW, -ROW):
+        fill_row(cell, fill, "FS", y, *covered, [], widths)
+
+
+def ends_arrangements(layout, widths, cells):
+    """The rows above and below ending, or starting, at every site within reach of our cell; each with its twin."""
+    found = []
+    twins = []
+    for ours in cells:
+        start, stop = -REACH_SITES * SITE - FILL_MARGIN, widths[ours] + REACH_SITES * SITE + FILL_MARGIN
+        for side in ("left", "right"):
+            for edge in range(-REACH_SITES, widths[ours] // SITE + REACH_SITES + 1):
+                name = cell_name("ends", short(ours), side, f"{edge:+03d}")
+                twin = layout.create_cell(cell_name("twin", name))
+                ends_layout(layout, widths, twin, None, side, edge * SITE, start, stop)
+                twins.append(Arrangement("twin", ("ends", ours, side, edge), 0, twin.name))
+                cell = layout.create_cell(name)
+                ends_layout(layout, widths, cell, ours, side, edge * SITE, start, stop)
+                found.append(Arrangement("ends", (ours, side), edge, cell.name, twin.name))
+    return found, twins
+
+
 def kit_arrangements(layout, widths, kits, cells):
     """Every kit cell above and below our cell at every offset within reach, and beside it; with kit-only twins."""
     found = []
@@ -170,7 +201,7 @@ def kit_arrangements(layout, widths, kits, cells):
                     cell = layout.create_cell(cell_name("rows", short(ours), kit, flip, f"{offset:+03d}"))
                     start, stop = min(0, x) - FILL_MARGIN, max(widths[ours], x + widths[kit]) + FILL_MARGIN
                     rows_layout(layout, widths, cell, ours, kit, flip, x, start, stop)
-                    found.append(Arrangement("rows", (ours, kit, flip), offset, cell.name, twin.name, x))
+                    found.append(Arrangement("rows", (ours, kit, flip), offset, cell.name, twin.name, (x,)))
         for flip in ("N", "FN"):
             twin = layout.create_cell(cell_name("twin_beside", kit, flip))
             beside_layout(layout, widths, twin, None, kit, flip, 0, -TWIN_MARGIN, widths[kit] + TWIN_MARGIN)
@@ -180,7 +211,8 @@ def kit_arrangements(layout, widths, kits, cells):
                     cell = layout.create_cell(cell_name("beside", short(ours), kit, flip, gap))
                     reach = widths[kit] + gap * SITE + FILL_MARGIN
                     beside_layout(layout, widths, cell, ours, kit, flip, gap, -reach, widths[ours] + reach)
-                    found.append(Arrangement("beside", (ours, kit, flip), gap, cell.name, twin.name))
+                    anchors = (-(widths[kit] + gap * SITE), widths[ours] + gap * SITE)
+                    found.append(Arrangement("beside", (ours, kit, flip), gap, cell.name, twin.name, anchors))
     return found, twins
 
 
@@ -211,8 +243,10 @@ def kit_cells(layout):
     return sorted(names)
 
 
-def build(parts, only, write):
-    """Lay every arrangement in a common grid and, if asked, write one GDS per part with every parts-th arrangement."""
+def build(parts, only, write, studied):
+    """Lay every arrangement in a common grid and, if asked, write one GDS per part with every parts-th arrangement.
+
+    The kit and row-end families run on the studied cells, one of each set of cells whose drawn wells are alike."""
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise StudyError("PDK_ROOT is not set")
@@ -237,9 +271,10 @@ def build(parts, only, write):
     widths = {name: width(layout.cell(name), layout) for name in (*CELLS, *kits, FILL)}
 
     pairs = pair_arrangements(layout, widths)
-    kit_found, twins = kit_arrangements(layout, widths, kits, CELLS)
-    grid(layout, twins, grid(layout, kit_found, grid(layout, pairs, 0)))
-    arrangements = pairs + kit_found + twins
+    kit_found, twins = kit_arrangements(layout, widths, kits, studied)
+    end_found, end_twins = ends_arrangements(layout, widths, studied)
+    grid(layout, twins + end_twins, grid(layout, end_found, grid(layout, kit_found, grid(layout, pairs, 0))))
+    arrangements = pairs + kit_found + end_found + twins + end_twins
 
     # Bounding boxes are all read above, before the first instance goes in, because each
     # insertion makes KLayout recompute them over the whole layout on the next query.
@@ -370,9 +405,9 @@ def ours(arrangements, found, widths):
             if marks:
                 result[index] = [(rule, box, arrangement.key[0]) for rule, box in marks]
             continue
-        shift = arrangement.anchor
         twin = [(rule, (left + shift, bottom, right + shift, top))
-                for rule, (left, bottom, right, top) in found.get(by_name[arrangement.twin], [])]
+                for rule, (left, bottom, right, top) in found.get(by_name[arrangement.twin], [])
+                for shift in arrangement.anchors]
         mine = arrangement.key[0]
         for rule, box in marks:
             if any(rule == other and same(box, shape) for other, shape in twin):
@@ -381,12 +416,20 @@ def ours(arrangements, found, widths):
             if right < -REACH or left > widths[mine] + REACH or top < -ROW or bottom > 2 * ROW:
                 elsewhere.setdefault(index, []).append((rule, box))
                 continue
-            if arrangement.family == "rows":
+            if arrangement.family in ("rows", "ends"):
                 side = "VDD" if bottom + top >= ROW else "VSS"
             else:
                 side = "left" if left + right < widths[mine] else "right"
             result.setdefault(index, []).append((rule, box, side))
     return result, elsewhere
+
+
+def refuse_far(arrangements, elsewhere):
+    """Stop on a marker of ours out of reach, which no rule of the table could describe."""
+    if elsewhere:
+        shown = "; ".join(f"{arrangements[index].name} {rule} {box}" for index, marks in elsewhere.items()
+                          for rule, box in marks[:3])
+        raise StudyError(f"markers farther than {REACH / 1000} um from our cell, which the study cannot place: {shown}")
 
 
 def ranges(numbers):
@@ -401,6 +444,10 @@ def ranges(numbers):
 
 def images(rule):
     """The arrangement and its mirror images in x and in y, which the deck judges alike."""
+    if rule[0] == "END":
+        _, rail, master, flip, sites, side, offset = rule
+        mirrored = ("END", rail, master, MIRROR_X[flip], sites, "right" if side == "left" else "left", sites - offset)
+        return {rule, mirrored, *(("END", rail, master, MIRROR_Y[item[3]], sites, item[5], item[6]) for item in (rule, mirrored))}
     rail, lower, lower_flip, lower_width, upper, upper_flip, upper_width, offset = rule
     found = {rule}
     if rail == "ROW":
@@ -416,9 +463,11 @@ def images(rule):
     return found
 
 
-def forbidden(arrangements, marked, widths):
-    """Every arrangement of two cells with a marker of ours, in the table's terms, mirror images included."""
+def forbidden(arrangements, marked, widths, alike=None):
+    """Every arrangement with a marker of ours, in the table's terms, mirror images included, for the studied
+    cell and every cell alike to it."""
     sites = {name: value // SITE for name, value in widths.items()}
+    alike = alike or {}
     rules = set()
     for index, marks in marked.items():
         arrangement = arrangements[index]
@@ -429,24 +478,42 @@ def forbidden(arrangements, marked, widths):
             if filled == "filled":
                 rules |= images((rail, lower, lower_flip, sites[lower], upper, upper_flip, sites[upper], arrangement.offset))
             continue
-        mine, kit, flip = arrangement.key
-        for side in {side for _, _, side in marks}:
-            if side == "VDD":
-                rule = ("VDD", mine, "N", sites[mine], kit, flip, sites[kit], arrangement.offset)
-            elif side == "VSS":
-                rule = ("VSS", kit, flip, sites[kit], mine, "N", sites[mine], -arrangement.offset)
-            elif side == "left":
-                rule = ("ROW", kit, flip, sites[kit], mine, "N", sites[mine], sites[kit] + arrangement.offset)
-            else:
-                rule = ("ROW", mine, "N", sites[mine], kit, flip, sites[kit], sites[mine] + arrangement.offset)
-            rules |= images(rule)
+        if arrangement.family == "ends":
+            for mine in alike.get(arrangement.key[0], (arrangement.key[0],)):
+                for rail in {side for _, _, side in marks}:
+                    rules |= images(("END", rail, mine, "N", sites[mine], arrangement.key[1], arrangement.offset))
+            continue
+        for mine in alike.get(arrangement.key[0], (arrangement.key[0],)):
+            rules |= kit_rules(arrangement, marks, mine, sites)
+    return rules
+
+
+def kit_rules(arrangement, marks, mine, sites):
+    _, kit, flip = arrangement.key
+    rules = set()
+    for side in {side for _, _, side in marks}:
+        if side == "VDD":
+            rule = ("VDD", mine, "N", sites[mine], kit, flip, sites[kit], arrangement.offset)
+        elif side == "VSS":
+            rule = ("VSS", kit, flip, sites[kit], mine, "N", sites[mine], -arrangement.offset)
+        elif side == "left":
+            rule = ("ROW", kit, flip, sites[kit], mine, "N", sites[mine], sites[kit] + arrangement.offset)
+        else:
+            rule = ("ROW", mine, "N", sites[mine], kit, flip, sites[kit], sites[mine] + arrangement.offset)
+        rules |= images(rule)
     return rules
 
 
 def table_text(rules):
     grouped = {}
-    for rail, lower, lower_flip, _, upper, upper_flip, _, offset in rules:
-        grouped.setdefault((rail, lower, lower_flip, upper, upper_flip), []).append(offset)
+    ends = {}
+    for rule in rules:
+        if rule[0] == "END":
+            _, rail, master, flip, _, side, offset = rule
+            ends.setdefault((rail, master, flip, side), []).append(offset)
+        else:
+            rail, lower, lower_flip, _, upper, upper_flip, _, offset = rule
+            grouped.setdefault((rail, lower, lower_flip, upper, upper_flip), []).append(offset)
     lines = ["# Written by `$PYTHON_EXE studies/nbulay_offsets.py` from its DRC run; do not edit.",
              "# Two cells in adjacent rows, or side by side in one row (ROW), that break the kit's deck.",
              "# offset = (upper x - lower x) / site, or (right x - left x) / site in one row, x at the",
@@ -455,10 +522,17 @@ def table_text(rules):
              "# rail lower lower_orient upper upper_orient offsets"]
     for key in sorted(grouped):
         lines.append(" ".join(key) + " " + ranges(grouped[key]).replace("+", ""))
+    if ends:
+        lines += ["# Where the row that shares a rail with the cell may not end: END rail cell orient side offsets.",
+                  "# Side left means sites are taken up to the offset and free from it, right the reverse;",
+                  "# offset = (x of that site edge - cell x) / site."]
+        for key in sorted(ends):
+            lines.append("END " + " ".join(key) + " " + ranges(ends[key]).replace("+", ""))
     return "\n".join(lines) + "\n"
 
 
 def digests():
+    """The digest lines of our cells and of the kit's layouts and deck."""
     lines = []
     for name in CELLS:
         done = subprocess.run(["python3", "-m", "bolanes.digest", str(ROOT / "build" / "gds" / f"{name}.gds"), name],
@@ -466,25 +540,47 @@ def digests():
         if done.returncode != 0 or not done.stdout.startswith(f"digest {name} "):
             raise StudyError(f"no digest of {name}: {done.stderr.strip() or done.stdout.strip()}")
         lines.append(done.stdout.strip())
-    return lines
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise StudyError("PDK_ROOT is not set")
+    done = subprocess.run(["python3", "-m", "bolanes.digest", "--sources", pdk], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0 or len(done.stdout.split("\n")) < 2:
+        raise StudyError(f"no digest of the kit: {done.stderr.strip() or done.stdout.strip()}")
+    return lines + done.stdout.strip().split("\n")
 
 
-def printout(arrangements, kits, widths, found, rules, marked, elsewhere, seconds, parts, cores, digest_lines):
+def alike(digest_lines):
+    """{cell: the cells whose drawn layers have the same digests}, and the first cell of each such set."""
+    by_layers = {}
+    for text in digest_lines:
+        fields = text.split()
+        if fields[0] == "digest":
+            by_layers.setdefault(tuple(fields[2:]), []).append(fields[1])
+    groups = {name: tuple(names) for names in by_layers.values() for name in names}
+    return groups, [names[0] for names in by_layers.values()]
+
+
+def printout(arrangements, kits, widths, found, rules, marked, seconds, parts, cores, digest_lines, groups):
     counts = {}
     for arrangement in arrangements:
         counts[arrangement.family] = counts.get(arrangement.family, 0) + 1
     lines = ["Printed by `$PYTHON_EXE studies/nbulay_offsets.py` from the project root.",
              f"{len(arrangements)} arrangements: {counts.get('pair', 0)} SDMLp pairs, {counts.get('rows', 0)} with a kit cell above and below,",
-             f"{counts.get('beside', 0)} with a kit cell on both sides, and {counts.get('twin', 0)} kit-only twins, over {len(kits)} kit cells.",
+             f"{counts.get('beside', 0)} with a kit cell on both sides, {counts.get('ends', 0)} with the rows above and below ending near",
+             f"our cell, and {counts.get('twin', 0)} twins, over {len(kits)} kit cells.",
              "Our cell is unflipped. A mirror image of an arrangement in x or y is judged alike, so the",
              f"table below covers the other flips. Rows run {FILL_MARGIN / 1000} um past the cells, completed by {FILL}.",
              "A marker is ours when the arrangement's twin, with our cell swapped for fill, lacks it.",
-             f"The rule table takes every arrangement with a marker of ours except the bare pairs, since a",
+             "The rule table takes every arrangement with a marker of ours except the bare pairs, since a",
              "finished row holds a fill cell on every free site."]
+    shared = sorted({names for names in groups.values() if len(names) > 1})
+    for names in shared:
+        lines.append(f"{', '.join(names[1:])} draw the same layers as {names[0]} (digests below), so the kit and")
+        lines.append(f"row-end families run on {names[0]} and its findings stand for all of them.")
     if seconds is not None:
         lines.append(f"DRC: run_drc.py --mp=1 --run_mode=flat --no_density --no_beol on {parts} parts, {cores} at a time, {seconds / 60:.0f} min")
     lines.append(f"Every part's report holds {len(rules)} rule categories, among them {', '.join(NBULAY_RULES + NMOSI_RULES)}.")
-    lines += ["", "Layer digests of the cells studied (tests/test_nbulay_digest.py compares them with the generator)"]
+    lines += ["", "Digests of the cells' drawn layers and of the kit's layouts and deck (tests/test_nbulay_digest.py)"]
     lines += digest_lines
 
     index_of = {id(arrangement): index for index, arrangement in enumerate(arrangements)}
@@ -497,13 +593,13 @@ def printout(arrangements, kits, widths, found, rules, marked, elsewhere, second
         lines.append(f"{rule:16} {sum(1 for i in tally[rule] for m in marked[i] if m[0] == rule):8d} {len(tally[rule]):12d}")
     if not tally:
         lines.append("(none)")
-    outside = sum(len(marks) for marks in elsewhere.values())
-    lines.append(f"Markers farther than {REACH / 1000} um from our cell and not in the twin: {outside}")
 
     families = {}
     for arrangement in arrangements:
         if arrangement.family != "twin":
             families.setdefault((arrangement.family, arrangement.key), []).append(index_of[id(arrangement)])
+    twin_marks = {arrangement.key: len(found.get(index_of[id(arrangement)], []))
+                  for arrangement in arrangements if arrangement.family == "twin"}
 
     lines += ["", "SDMLp pairs in two rows, offset of the upper cell in sites",
               f"{'rail':4} {'rows':6} {'lower':9} {'upper':9} {'offsets':>7} {'hit':>4}  rules and offsets hit"]
@@ -513,7 +609,15 @@ def printout(arrangements, kits, widths, found, rules, marked, elsewhere, second
             label = f"{rail:4} {filled:6} {short(lower) + ' ' + lower_flip:9} {short(upper) + ' ' + upper_flip:9}"
             lines.append(row_text(label, indexes, arrangements, marked, None))
 
-    twin_marks = {arrangement.key: len(found.get(index_of[id(arrangement)], [])) for arrangement in arrangements if arrangement.family == "twin"}
+    lines += ["", "The rows above (sharing VDD) and below (sharing VSS) taking sites only on one side of an edge,",
+              "edge in sites from our cell's left edge; twin gives the markers of the twins",
+              f"{'cell':6} {'taken':6} {'twin':>4} {'edges':>7} {'hit':>4}  side, rules and edges hit"]
+    for (family, key), indexes in families.items():
+        if family == "ends":
+            mine, side = key
+            twins = sum(count for twin_key, count in twin_marks.items() if twin_key[:3] == ("ends", mine, side))
+            lines.append(row_text(f"{short(mine):6} {side:6} {twins:4d}", indexes, arrangements, marked, ("VDD", "VSS")))
+
     lines += ["", "A kit cell above (sharing VDD) and below (sharing VSS) our unflipped cell, offset of the kit cell in sites;",
               "twin gives the markers of the kit-only twin",
               f"{'cell':6} {'kit':20} {'flip':4} {'twin':>4} {'offsets':>7} {'hit':>4}  side, rules and offsets hit"]
@@ -571,15 +675,23 @@ def main():
     try:
         klayout()
         digest_lines = digests()
-        arrangements, kits, widths = build(args.parts, args.kit, write=not args.reuse)
+        groups, studied = alike(digest_lines)
+        recorded = FOLDER / "digests.txt"
+        if args.reuse:
+            if not recorded.is_file() or recorded.read_text() != "\n".join(digest_lines) + "\n":
+                raise StudyError(f"the cells or the kit differ from those of the last DRC run ({recorded}); run it again")
+        arrangements, kits, widths = build(args.parts, args.kit, not args.reuse, studied)
+        if not args.reuse:
+            recorded.write_text("\n".join(digest_lines) + "\n")
         seconds = None if args.reuse else run_drc(args.parts, args.cores)
         found, rules = markers(arrangements, args.parts)
         marked, elsewhere = ours(arrangements, found, widths)
-        table = forbidden(arrangements, marked, widths)
+        refuse_far(arrangements, elsewhere)
+        table = forbidden(arrangements, marked, widths, groups)
     except StudyError as error:
         print(f"nbulay_offsets: {error}", file=sys.stderr)
         return 1
-    print("\n".join(printout(arrangements, kits, widths, found, rules, marked, elsewhere, seconds, args.parts, args.cores, digest_lines)))
+    print("\n".join(printout(arrangements, kits, widths, found, rules, marked, seconds, args.parts, args.cores, digest_lines, groups)))
     if args.kit is None:
         TABLE.write_text(table_text(table))
         print(f"\nWrote {len(table)} forbidden arrangements to {TABLE.relative_to(ROOT)}.")

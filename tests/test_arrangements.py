@@ -51,7 +51,6 @@ def test_good_table_parses():
     assert table.rules[0].offsets == {-27, 27}
     assert table.rules[2].offsets == {7, 8, 9, 12, 13, 14}
     assert table.rules[3].offsets == {-20, -19, -18}
-    assert table.reach == 27
 
 
 @pytest.mark.parametrize("name, message", [
@@ -75,6 +74,9 @@ def test_bad_table_fails(name, message):
     ("VSS sdmlp_xor2_1 FS", "VSS sdmlp_xor2_1 R90", "orient R90 is not one of"),
     ("sdmlp_and2_1 N 4", "sdmlp_and2_1 FS 4", "N and FS can't share a row"),
     ("sdmlp_and2_1 N 4", "sdmlp_and2_1 N -4", "a ROW rule needs positive offsets"),
+    ("N left -1..1", "N middle -1..1", "side middle is not left or right"),
+    ("END VDD sdmlp_and2_1 N left", "END ROW sdmlp_and2_1 N left", "rail ROW is not VDD or VSS"),
+    ("N left -1..1", "left -1..1", "expected 'END <rail> <cell> <orient> <side> <offsets>'"),
 ])
 def test_broken_table_line_fails(tmp_path, old, new, message):
     table = tmp_path / "rules.txt"
@@ -165,6 +167,66 @@ def test_rows_two_apart_are_not_neighbours():
     lower, upper = cell("lower", "sdmlp_and2_1", 0, 50), cell("upper", "sdmlp_xor2_1", 2, 77)
     assert forbidden(lower, upper) == []
     assert arranged(lower, upper).within_reach() == 0
+
+
+@pytest.mark.parametrize("offset", [11, 12, 14, 15])
+def test_flop_above_our_cell_second_range(offset):
+    found = forbidden(cell("ours", "sdmlp_and2_1", 0, 50), cell("flop", "sg13g2_dfrbp_1", 1, 50 + offset))
+    assert found == ([("ours", "flop", offset)] if offset in (12, 14) else [])
+
+
+@pytest.mark.parametrize("offset", [2, 3, 4])
+def test_a_vss_rule_at_its_offset_only(offset):
+    found = forbidden(cell("ours", "sdmlp_xor2_1", 1, 50), cell("flop", "sg13g2_dfrbp_1", 2, 50 + offset))
+    assert found == ([("ours", "flop", 3)] if offset == 3 else [])
+
+
+@pytest.mark.parametrize("gap, hit", [(3, False), (4, True), (5, False)])
+def test_a_row_rule_at_its_offset_only(gap, hit):
+    found = forbidden(cell("buffer", "sg13g2_buf_1", 0, 50 - gap), cell("ours", "sdmlp_and2_1", 0, 50))
+    assert found == ([("buffer", "ours", gap)] if hit else [])
+
+
+def test_a_cell_flipped_against_its_row_fails():
+    with pytest.raises(ArrangementError, match="is S in row ROW_0, which is N"):
+        arranged(cell("ours", "sdmlp_and2_1", 0, 50, orient="R180"))
+
+
+# row ends
+
+def filled(row, first, last, prefix="fill"):
+    """sg13g2_inv_1 cells, three sites each, from site first up to before site last."""
+    return [cell(f"{prefix}{row}_{site}", "sg13g2_inv_1", row, site) for site in range(first, last - 2, 3)]
+
+
+def endings(*cells):
+    return [(instance.name, ending.side, offset) for instance, ending, offset in arranged(*cells).endings()]
+
+
+@pytest.mark.parametrize("stop, hit", [(48, False), (49, True), (51, True), (52, False)])
+def test_a_row_above_that_stops_near_our_left_edge(stop, hit):
+    ours = cell("ours", "sdmlp_and2_1", 0, 50)
+    row_above = filled(1, stop - 30, stop)
+    assert (row_above[-1].split()[4] == str((stop - 3) * SITE))
+    assert endings(ours, *row_above) == ([("ours", "left", stop - 50)] if hit else [])
+
+
+@pytest.mark.parametrize("start, hit", [(76, False), (77, True), (79, True), (80, False)])
+def test_a_row_above_that_starts_near_our_right_edge(start, hit):
+    ours = cell("ours", "sdmlp_and2_1", 0, 50)
+    assert endings(ours, *filled(1, start, start + 30)) == ([("ours", "right", start - 50)] if hit else [])
+
+
+def test_a_full_row_above_or_none_has_no_end():
+    ours = cell("ours", "sdmlp_and2_1", 0, 50)
+    assert endings(ours, *filled(1, 20, 110)) == []
+    assert endings(ours) == []
+
+
+def test_row_ends_count_in_the_row_that_shares_the_rail():
+    ours = cell("ours", "sdmlp_and2_1", 2, 50)
+    assert endings(ours, *filled(1, 20, 50)) == []
+    assert endings(ours, *filled(3, 20, 50)) == [("ours", "left", 0)]
 
 
 def test_a_row_rule_takes_left_and_right():
@@ -330,6 +392,7 @@ read_def {{{design}}}
 write_db {{{folder / 'before.odb'}}}
 source {{{ROOT / 'block' / 'arrangements.tcl'}}}
 arrangements::enforce {{{folder}}}
+filler_placement {{sg13g2_fill_1 sg13g2_fill_2}}
 write_db {{{folder / 'after.odb'}}}
 arrangements::dump {{{folder / 'after.txt'}}}
 """)

@@ -1,3 +1,4 @@
+import os
 import pathlib
 
 import gdstk
@@ -27,6 +28,16 @@ def test_study_printout_matches_the_drawn_wells(drawn, name):
     now = digest.cell_digests(drawn / "gds" / f"{name}.gds", name)
     changed = [layer for layer in digest.LAYERS if now[layer] != studied[name][layer]]
     assert not changed, (f"the drawn {', '.join(changed)} of {name} changed since the nBuLay study; "
+                         "run `$PYTHON_EXE studies/nbulay_offsets.py` again and commit its printout and table")
+
+
+def test_study_printout_matches_the_kit_and_its_deck():
+    pdk = os.environ.get("PDK_ROOT")
+    assert pdk, "PDK_ROOT is not set"
+    studied = digest.read_printout(PRINTOUT)
+    now = dict(line.split()[1:] for line in digest.source_lines(pdk))
+    changed = [kind for kind in ("kit", "deck") if studied.get(kind) != now[kind]]
+    assert not changed, (f"the kit's {' and '.join(changed)} changed since the nBuLay study; "
                          "run `$PYTHON_EXE studies/nbulay_offsets.py` again and commit its printout and table")
 
 
@@ -60,6 +71,13 @@ def test_a_missing_layer_fails(tmp_path):
         write(tmp_path / "no_nbulay.gds", BASE[:3])
 
 
+def test_a_block_layer_that_the_deck_subtracts_changes_the_digest(tmp_path):
+    first = write(tmp_path / "one.gds", BASE)
+    second = write(tmp_path / "two.gds", BASE + [("nBuLay:block", (0, 0, 2, 2))])
+    assert first["nBuLay:block"] != second["nBuLay:block"]
+    assert first["nBuLay"] == second["nBuLay"]
+
+
 def test_a_garbled_layout_fails(tmp_path):
     path = tmp_path / "garbled.gds"
     path.write_bytes(b"not a layout")
@@ -72,6 +90,7 @@ def test_a_garbled_layout_fails(tmp_path):
     ("digest_twice.txt", "a second digest"),
     ("digest_none.txt", "no digest line"),
     ("digest_missing.txt", "can't read"),
+    ("digest_bad_source.txt", "unread source line"),
 ])
 def test_a_bad_printout_fails(case, message):
     with pytest.raises(digest.DigestError, match=message):

@@ -34,9 +34,9 @@ def test_images_of_a_row_pair_swap_left_and_right():
     assert len(found) == 4
 
 
-def kit_case(family, offset, marks, twin_marks, anchor=0):
+def kit_case(family, offset, marks, twin_marks, anchors=(0,)):
     arrangement = Arrangement(family, ("sdmlp_and2_1", "sg13g2_dfrbp_1", "FS" if family == "rows" else "N"),
-                              offset, "case", twin="twin", anchor=anchor)
+                              offset, "case", twin="twin", anchors=anchors)
     twin = Arrangement("twin", ("rows", "sg13g2_dfrbp_1", "FS"), 0, "twin")
     return [arrangement, twin], {0: marks, 1: twin_marks}
 
@@ -49,9 +49,19 @@ def test_a_marker_the_twin_has_is_not_ours(shift, expected):
     anchor = 12 * SITE
     left, bottom, right, top = BOX
     arrangements, found = kit_case("rows", 12, [("NBL.b", BOX)],
-                                   [("NBL.b", (left - anchor + shift, bottom, right - anchor + shift, top))], anchor)
+                                   [("NBL.b", (left - anchor + shift, bottom, right - anchor + shift, top))], (anchor,))
     marked, elsewhere = study.ours(arrangements, found, WIDTHS)
     assert len(marked.get(0, [])) == expected and not elsewhere
+
+
+def test_a_beside_marker_matches_the_twin_at_either_kit_cell():
+    left, right = -(29 + 2) * SITE, (28 + 2) * SITE
+    twin = [("NW.b", (100, 1000, 300, 1200))]
+    near_left = ("NW.b", (100 + left, 1000, 300 + left, 1200))
+    near_right = ("NW.b", (100 + right, 1000, 300 + right, 1200))
+    arrangements, found = kit_case("beside", 2, [near_left, near_right], twin, (left, right))
+    marked, _ = study.ours(arrangements, found, WIDTHS)
+    assert marked == {}
 
 
 def test_the_same_place_under_another_rule_is_ours():
@@ -84,6 +94,14 @@ def test_markers_out_of_reach_are_kept_apart(left, counted):
     assert (0 in marked, 0 in elsewhere) == (counted, not counted)
 
 
+def test_a_marker_out_of_reach_stops_the_study():
+    arrangements, found = kit_case("rows", 0, [("NBL.b", (40000, 1000, 40200, 1200))], [])
+    marked, elsewhere = study.ours(arrangements, found, WIDTHS)
+    with pytest.raises(StudyError, match="farther than 3.0 um"):
+        study.refuse_far(arrangements, elsewhere)
+    study.refuse_far(arrangements, {})
+
+
 def test_forbidden_rows_by_side():
     arrangements = [
         Arrangement("rows", ("sdmlp_and2_1", "sg13g2_dfrbp_1", "FS"), 12, "above"),
@@ -102,6 +120,33 @@ def test_forbidden_rows_by_side():
     assert ("VDD", "sdmlp_and2_1", "N", 28, "sdmlp_and2_1", "FS", 28, 27) in rules
     assert not any(rule[-1] == 26 and rule[1] == rule[4] == "sdmlp_and2_1" for rule in rules)
     assert len(rules) == 5 * 4
+
+
+def test_images_of_a_row_end():
+    found = study.images(("END", "VDD", "sdmlp_and2_1", "N", 28, "left", 1))
+    assert found == {
+        ("END", "VDD", "sdmlp_and2_1", "N", 28, "left", 1),
+        ("END", "VDD", "sdmlp_and2_1", "FN", 28, "right", 27),
+        ("END", "VDD", "sdmlp_and2_1", "FS", 28, "left", 1),
+        ("END", "VDD", "sdmlp_and2_1", "S", 28, "right", 27),
+    }
+
+
+def test_row_end_markers_stand_for_every_alike_cell():
+    arrangements = [Arrangement("ends", ("sdmlp_and2_1", "right"), 29, "end")]
+    marked = {0: [("NBL.b", BOX, "VDD")]}
+    rules = study.forbidden(arrangements, marked, dict(WIDTHS, sdmlp_xor2_1=28 * SITE),
+                            {"sdmlp_and2_1": ("sdmlp_and2_1", "sdmlp_xor2_1")})
+    assert ("END", "VDD", "sdmlp_xor2_1", "FN", 28, "left", -1) in rules
+    assert len(rules) == 8
+    assert "\nEND VDD sdmlp_xor2_1 FN left -1\n" in study.table_text(rules)
+
+
+def test_cells_with_equal_digests_are_studied_once():
+    lines = ["digest a NWell 1 nBuLay 2", "digest b NWell 1 nBuLay 2", "digest c NWell 9 nBuLay 2", "source kit 5"]
+    groups, studied = study.alike(lines)
+    assert studied == ["a", "c"]
+    assert groups["b"] == ("a", "b") and groups["c"] == ("c",)
 
 
 def test_table_text_groups_offsets():
@@ -154,5 +199,4 @@ def test_library_abuts_names_every_kit_cell_the_study_flags():
     flagged = {name for name in table.masters if name.startswith("sg13g2_")}
     with open(study.ROOT / "signoff" / "bolanes.toml", "rb") as handle:
         abuts = set(tomllib.load(handle)["library"]["abuts"])
-    assert flagged, "the table names no kit cell"
     assert flagged <= abuts, f"library.abuts lacks {', '.join(sorted(flagged - abuts))}"

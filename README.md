@@ -83,12 +83,18 @@ Three things a user must know today. The Liberty files have functions, pins and 
 no timing arcs yet, so static timing sees no delay through our cells. The return to the
 spacer is never timed by STA, and a block budgets it from the benches' spacer figure. And
 our cells cannot go everywhere a kit cell can. `block/forbidden_arrangements.txt` lists
-the pairs of cells in adjacent rows that break the kit's deck (doc/design.rst, Forbidden
-arrangements), two of our cells in rows that share VDD and overlap by exactly one site,
-and some kit flip-flops in the row above one of ours at some offsets. The flow does not
-avoid them by itself, so a design sets the same hook as `block/config.mk`, which moves a
-cell out of any listed arrangement after detailed placement and fixes the cells the table
-names, and checks its final database.
+what breaks the kit's deck (doc/design.rst, Forbidden arrangements): two of our cells in
+rows that share VDD and overlap by exactly one site, eight kit flip-flops, the latch
+sg13g2_dlhrq_1 and the clock gate sg13g2_lgcp_1 in the row above one of ours at some
+offsets, and a row above one of ours that ends right at its edge, as rows cut for a macro
+do. The flow does not avoid them by itself, so a design sets the hook that `block/config.mk`
+sets, which moves a cell out of any listed pair after detailed placement and fixes the
+cells the table names, and checks its final database. A design with a hook of its own
+sources `block/arrangements.tcl` from it and calls `arrangements::enforce` with a folder
+for its files. Timing repair may swap a flagged flip-flop for another drive in place,
+whose forbidden offsets differ, so list the other drives in `DONT_USE_CELLS`. Both the hook
+and the check read every LEF of ours that the table names, so add all of them. The
+check knows only what the study laid, so run the kit's DRC on the final GDS as well.
 
 ```make
 export POST_DETAIL_PLACE_TCL = $(BOLANES)/block/arrangements.tcl
