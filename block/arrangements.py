@@ -337,18 +337,14 @@ class Arrangements:
                 return row
         raise ArrangementError(f"instance {instance.name} at ({instance.x}, {instance.y}) is in no row")
 
-    def taken(self, y, start, stop):
-        """For each site from start to stop in the row at y, whether a row is there and an instance takes it."""
-        result = []
-        for x in range(start, stop, self.site):
-            in_row = any(row.y == y and row.x <= x < row.end for row in self.placement.rows)
-            result.append(in_row and any(other.y == y and other.x <= x < other.x + other.width
-                                         for other in self.placed))
-        return result
+    def takes(self, y, x):
+        """Whether a row holds the site at x in the row at y and an instance takes it."""
+        return (any(row.y == y and row.x <= x < row.end for row in self.placement.rows)
+                and any(other.y == y and other.x <= x < other.x + other.width for other in self.placed))
 
     def endings(self):
-        """(instance, ending rule, offset) for every place where a shared row starts or stops being taken
-        at an offset that the table forbids."""
+        """(instance, ending rule, offset) for every site edge where the row that shares a rail with one of
+        our cells stops (left) or starts (right) being taken at an offset that the table forbids."""
         found = []
         for instance in self.ruled:
             for ending in self.table.endings:
@@ -356,16 +352,10 @@ class Arrangements:
                     continue
                 above = (ending.rail == "VDD") == (instance.orient in VDD_ON_TOP)
                 y = instance.y + self.height if above else instance.y - self.height
-                reach = max(abs(offset) for offset in ending.offsets) + 1
-                start = instance.x - reach * self.site
-                taken = self.taken(y, start, instance.x + (reach + 1) * self.site)
-                if not any(taken):
-                    continue
-                for index in range(1, len(taken)):
-                    offset = (start - instance.x) // self.site + index
-                    stops = taken[index - 1] and not taken[index]
-                    starts = taken[index] and not taken[index - 1]
-                    if offset in ending.offsets and ((ending.side == "left" and stops) or (ending.side == "right" and starts)):
+                for offset in sorted(ending.offsets):
+                    edge = instance.x + offset * self.site
+                    left, right = self.takes(y, edge - self.site), self.takes(y, edge)
+                    if (left, right) == ((True, False) if ending.side == "left" else (False, True)):
                         found.append((instance, ending, offset))
         return found
 

@@ -118,7 +118,7 @@ def read_printout(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="digests of a cell's drawn NWell, nBuLay, Activ and pSD")
+    parser = argparse.ArgumentParser(description="digests of a cell's drawn wells, buried layer, active, implant and block layers")
     parser.add_argument("gds", nargs="?", help="layout file")
     parser.add_argument("cell", nargs="?", help="cell name")
     parser.add_argument("--sources", metavar="PDK_ROOT", help="print the digests of the kit's layouts and deck instead")

@@ -125,14 +125,19 @@ def pair_arrangements(layout, widths):
     return found
 
 
-def rows_layout(layout, widths, cell, ours, kit, flip, x, start, stop):
-    """Our cell (or fill) in a middle row, and the kit cell at x in the rows above and below, which share VDD and VSS with it."""
-    fill = layout.cell(FILL)
+def middle_row(layout, widths, cell, ours, start, stop):
+    """Our cell unflipped at the origin, or fill in its place, in a row filled from start to stop."""
     taken = []
     if ours is not None:
         place(cell, layout.cell(ours), "N", 0, 0, widths)
         taken = [(0, widths[ours])]
-    fill_row(cell, fill, "N", 0, start, stop, taken, widths)
+    fill_row(cell, layout.cell(FILL), "N", 0, start, stop, taken, widths)
+
+
+def rows_layout(layout, widths, cell, ours, kit, flip, x, start, stop):
+    """Our cell (or fill) in a middle row, and the kit cell at x in the rows above and below, which share VDD and VSS with it."""
+    fill = layout.cell(FILL)
+    middle_row(layout, widths, cell, ours, start, stop)
     for y in (ROW, -ROW):
         place(cell, layout.cell(kit), flip, x, y, widths)
         fill_row(cell, fill, "FS", y, start, stop, [(x, x + widths[kit])], widths)
@@ -157,15 +162,10 @@ def beside_layout(layout, widths, cell, ours, kit, flip, gap, start, stop):
 
 def ends_layout(layout, widths, cell, ours, side, edge, start, stop):
     """Our cell (or fill) in a filled middle row, with the rows above and below holding fill only on one side of edge."""
-    fill = layout.cell(FILL)
-    taken = []
-    if ours is not None:
-        place(cell, layout.cell(ours), "N", 0, 0, widths)
-        taken = [(0, widths[ours])]
-    fill_row(cell, fill, "N", 0, start, stop, taken, widths)
+    middle_row(layout, widths, cell, ours, start, stop)
     covered = (start, edge) if side == "left" else (edge, stop)
     for y in (ROW, -ROW):
-        fill_row(cell, fill, "FS", y, *covered, [], widths)
+        fill_row(cell, layout.cell(FILL), "FS", y, *covered, [], widths)
 
 
 def ends_arrangements(layout, widths, cells):
