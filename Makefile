@@ -1,5 +1,5 @@
 CONFIG := signoff/bolanes.toml
-CELLS := sdmlp_and2_1 sdmlp_xor2_1
+CELLS := sdmlp_and2_1 sdmlp_or2_1 sdmlp_xor2_1 sdmlp_mux2_1
 CORNERS := tt ss
 
 .PHONY: all deps schematic layout build-views extract benches block views check clean

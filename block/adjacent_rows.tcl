@@ -1,19 +1,21 @@
 # Column one stacks three cells at one x, so they meet across VDD and then across VSS.
-# Column two overlaps by 15 of 28 sites across VDD, and its upper cell is flipped in x.
+# Column two overlaps by 7 of 15 sites across VDD, and its upper cell is flipped in x.
 # The sixth cell sits under the platform grid's VDD stripe, which crosses the core at
-# x = 70.46 to 72.66 um, so that a grid via stack lands on the rail beside its second VDD tab.
-# The last three meet across VDD just outside the forbidden one-site overlap, overlapping
-# by two sites and touching at a corner, so that the kit's deck sees the nearest allowed offsets.
+# x = 70.46 to 72.66 um, so that a grid via stack lands on the rail beside its second VDD
+# strap, and a kit flip-flop in the row above overlaps its left five sites.
+# The last three meet across VDD overlapping by one site, to either side, the closest
+# that two cells in rows sharing a rail can come.
 set placements {
   {chain1_stage0 4  8 0}
   {chain1_stage1 5  8 0}
   {chain1_stage2 6  8 0}
   {chain2_stage0 4 60 0}
-  {chain2_stage1 5 73 1}
-  {chain3_stage0 2 82 0}
-  {chain0_stage0 7 34 0}
+  {chain2_stage1 5 68 1}
+  {chain3_stage0 2 94 0}
+  {capture1      3 70 0}
+  {chain0_stage0 7 22 0}
   {chain0_stage2 8 60 0}
-  {chain0_stage1 9 88 0}
+  {chain0_stage1 9 46 0}
 }
 
 set block [ord::get_db_block]

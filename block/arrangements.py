@@ -173,8 +173,6 @@ def parse_table(path):
 
     if site is None:
         raise ArrangementError(f"{path}: no 'site <site width nm> <row height nm>' line")
-    if not rules:
-        raise ArrangementError(f"{path}: no rule")
     return Table(site[0], site[1], tuple(rules), tuple(endings))
 
 
@@ -499,6 +497,12 @@ def read_database(odb, openroad="openroad"):
 
 def check(table, placement, source):
     arrangements = Arrangements(table, placement)
+    if not table.rules and not table.endings:
+        for instance in arrangements.placed:
+            arrangements.row_of(instance)
+        print(f"arrangements: {len(placement.instances)} instances read, each placed one on a row in the row's "
+              "orientation, and the table forbids nothing")
+        return 0
     if not arrangements.ruled:
         raise ArrangementError(f"{source} holds no instance of a master in the table, so there is nothing to check")
     forbidden = arrangements.forbidden()

@@ -23,8 +23,8 @@ export DIE_AREA = 0 0 100 100
 export CORE_AREA = 20 20 80 80
 export PLACE_DENSITY = 0.65
 
-# Some SDMLp cells go into adjacent rows before placement, at offsets that the nBuLay study
-# found clean, so that every run lays the arrangements we must prove.
+# Some SDMLp cells go into adjacent rows before placement, at the closest offsets that two
+# cells in rows sharing a rail can take, so that every run lays them.
 export POST_FLOORPLAN_TCL = $(BOLANES)/block/adjacent_rows.tcl
 
 # After detailed placement we move a cell out of any arrangement that

@@ -14,9 +14,10 @@ import gdstk
 
 LAYERS = {"NWell": (31, 0), "nBuLay": (32, 0), "Activ": (1, 0), "pSD": (14, 0),
           "nBuLay:block": (32, 21), "PWell:block": (46, 21), "RES": (24, 0)}
-# A cell must draw these; the others, which the deck subtracts from the nBuLay it
-# generates or from the PWell, are digested empty when absent.
-REQUIRED = ("NWell", "nBuLay", "Activ", "pSD")
+# A row cell must draw these. The others are digested empty when absent: nBuLay, which only
+# an isolated island needs, and the layers that the deck subtracts from the nBuLay it
+# generates or from the PWell.
+REQUIRED = ("NWell", "Activ", "pSD")
 
 
 class DigestError(Exception):

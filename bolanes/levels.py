@@ -17,7 +17,9 @@ from bolanes import schematic
 # value of the true rail Y for each Table I function the bench knows
 FUNCTIONS = {
     "and2": lambda value: value["A"] & value["B"],
+    "or2": lambda value: value["A"] | value["B"],
     "xor2": lambda value: value["A"] ^ value["B"],
+    "mux2": lambda value: value["A"] if value["S"] else value["B"],
 }
 
 # pass-network output of each rail

@@ -35,6 +35,7 @@ class Net:
     name: str
     terminals: list
     min_length: int = 0
+    tracks: frozenset = None     # the tracks it may take, or None for any
     track: int = None
 
     @property
@@ -61,6 +62,15 @@ class Channel:
         entry.terminals.append(Terminal(net, x, y, layer))
         entry.min_length = max(entry.min_length, min_length)
 
+    def restrict(self, net, tracks):
+        """Keep a net to some tracks; a second call keeps it to the tracks both allow."""
+        if net not in self.nets:
+            raise RouteError(f"{self.name}: no net {net} to restrict")
+        if unknown := set(tracks) - set(self.tracks):
+            raise RouteError(f"{self.name}: {net} restricted to {sorted(unknown)}, which are not tracks")
+        entry = self.nets[net]
+        entry.tracks = frozenset(tracks) if entry.tracks is None else entry.tracks & frozenset(tracks)
+
     def route(self, cell):
         self._check_columns()
         self._check_drawn_metal2(cell)
@@ -71,6 +81,8 @@ class Channel:
             for net in list(waiting):
                 left, right = net.span
                 if end is not None and left < end + rule("M1.b"):
+                    continue
+                if net.tracks is not None and y not in net.tracks:
                     continue
                 if not self._fits(net, y, blocked[y]):
                     continue

@@ -20,7 +20,9 @@ OUTPUTS = ("Y", "Y_N")
 # Each cell with views, with its function and its bias pins
 CELLS = {
     "sdmlp_and2_1": ("and2", ()),
+    "sdmlp_or2_1": ("or2", ()),
     "sdmlp_xor2_1": ("xor2", ()),
+    "sdmlp_mux2_1": ("mux2", ()),
 }
 
 

@@ -27,18 +27,32 @@ to a full-swing output, because in SG13G2 both internal levels are degraded.
    * - sdmlp_and2_1
      - Y = A & B
      - A, B, B
-     - 28 sites, 13.44 um
-     - 50.80 um2
+     - 15 sites, 7.20 um
+     - 27.22 um2
+   * - sdmlp_or2_1
+     - Y = A | B
+     - B, A, B
+     - 15 sites, 7.20 um
+     - 27.22 um2
    * - sdmlp_xor2_1
      - Y = A ^ B
      - A_N, A, B
-     - 28 sites, 13.44 um
-     - 50.80 um2
+     - 15 sites, 7.20 um
+     - 27.22 um2
+   * - sdmlp_mux2_1
+     - Y = S ? A : B
+     - A, B, S
+     - 15 sites, 7.20 um
+     - 27.22 um2
 
 The false rail takes the complements (Ip1bar, Ip2bar) on the same select pair, S on its
-first pass device and S_N on its second. Both cells share one placement and differ only
-in the nets the router connects. The widths and areas are those `python3 -m
-bolanes.generate` prints, and signoff's lvs check reports the same area.
+first pass device and S_N on its second. The four cells share one placement and differ
+only in the nets the router connects, so they draw the same wells, implants and active.
+In MUX2 the select pair is a pair of its own and reaches only gates, and so does the
+select pair of XOR2, which changes how a router reaches them (Pin access, below). The
+widths and areas are those `python3 -m bolanes.generate` prints, and signoff's lvs check
+reports the same area. For comparison, the kit's Liberty gives sg13g2_and2_1 9.07 um2 and
+sg13g2_xor2_1 14.52 um2.
 
 Device sizes come from the plan's schematic study and are written by
 `bolanes/schematic.py` into `cells/CELL.spice`.
@@ -49,7 +63,7 @@ Device sizes come from the plan's schematic study and are written by
    * - devices
      - model
      - W / L (um)
-   * - pass NMOS m1, m2, m7, m8 (body on the island)
+   * - pass NMOS m1, m2, m7, m8 (body on the substrate)
      - sg13_lv_nmos
      - 0.32 / 0.13
    * - pre-discharge PMOS m3, m4, m9, m10
@@ -71,6 +85,9 @@ Pins
    * - A, A_N, B, B_N
      - input
      - operands, true and false rails
+   * - S, S_N
+     - input
+     - MUX2 select, true and false rails
    * - Y, Y_N
      - output
      - result, true and false rails
@@ -88,14 +105,17 @@ and its partial metal and cut areas, so that the flow's antenna check sees our n
 evaluation exactly one rail of each pair rises. The Verilog and Liberty
 functions are in the multiplexer form the transistors implement, for AND2 `Y = (B & A) |
 (B_N & B)`, and signoff's logic check drives only the spacer and the complementary states
-through the configuration's `legal` key.
+through the configuration's `legal` key. MUX2 takes its own `legal`, which holds all three
+pairs complementary or all low.
 
 Floorplan
 ---------
 
-The cell has three regions from left to right: the isolated island with the pass network,
-the pre-discharge PMOS, and the two buffers with NMOS under PMOS on shared gate columns.
-All numbers below are in um from the cell's lower left corner.
+The cell is drawn like a kit cell. All NMOS sit in one row above the VSS tap and all PMOS
+in one row under the VDD tap, the NWell runs across the whole width from y = 1.75 as in
+every sg13g2_stdcell cell, and pSD covers the PMOS row from y = 1.76 to 3.60, again as the
+kit draws it. The pass network sits on the ordinary substrate, tied to VSS through the
+row's tap strip. All numbers below are in um from the cell's lower left corner.
 
 .. list-table::
    :header-rows: 1
@@ -103,53 +123,44 @@ All numbers below are in um from the cell's lower left corner.
    * - feature
      - position
      - rule that sets it
-   * - nBuLay block under the island
-     - x 0.90 to 6.84, y 0.82 to 3.78
-     - NBL.e to the N+ Activ of kit cells beside and below
-   * - island Activ (pass NMOS and ptap)
-     - x 2.14 to 5.60, y 2.06 to 2.38
-     - nmosi.b, 1.24 inside nBuLay
-   * - NWell ring hole (the isolated PWell)
-     - x 1.75 to 5.99, y 1.67 to 2.77
-     - nmosi.c, 0.39 from island Activ
-   * - NWell ring over nBuLay
-     - 0.85 wide on the sides and below, 1.01 above
-     - nmosi.d, at least 0.62 and unbroken
-   * - nBuLay band along VDD
-     - x 0 to 13.44, y 2.75 to 3.78
-     - NBL.a and NBL.b across rows, see below
-   * - pre-discharge PMOS
-     - x 7.14 to 9.48, y 2.06 to 2.56
-     - no P+ Activ over nBuLay (R1)
+   * - true rail's buffer, INV2 then INV1, NMOS under PMOS
+     - x 0.30 to 1.62
+     - 0.30 from the edge, as the kit keeps its Activ
+   * - true pass strip, Ip2, S_N, X, S, Ip1
+     - x 1.83 to 3.15, y 0.48 to 0.80
+     - pSD.j from the VSS tap implant
+   * - pre-discharge strip, X, S, S_N, VSS, S_N, S, X_N
+     - x 2.34 to 4.68, y 2.80 to 3.30
+     - pSD.i, 0.30 inside the kit's pSD
    * - VSS tie of the pre-discharge pairs
-     - x 9.74, Via1 at y 0.64
-     - Mn.b from the last pre-discharge strap, and clear of the power grid, see below
-   * - buffer NMOS
-     - x 10.08 to 12.93, y 0.48 to 0.80
-     - NBL.e, 3.24 from the nBuLay block
-   * - buffer PMOS
-     - x 10.08 to 12.93, y 2.06 to 2.56
-     - 0.19 below the band
+     - x 3.51, Via1 at y 0.64 and 3.05
+     - between the pass strips, clear of the power grid, see below
+   * - false pass strip, Ip1bar, S, X_N, S_N, Ip2bar
+     - x 3.87 to 5.19, y 0.48 to 0.80
+     - its X_N under the pre-discharge strip's X_N
+   * - false rail's buffer, INV1 then INV2
+     - x 5.40 to 6.72
+     - Act.b from both strips
+   * - channel between the rows
+     - four Metal1 tracks at y 1.08, 1.47, 1.86 and 2.25
+     - M1.b from the NMOS pads below and the PMOS pads above
 
-The island strip holds, left to right, its ptap (tied to VSS by a Metal1 strap to the
-rail), the true group Ip1, S, X, S_N, Ip2 and the false group mirrored, Ip2bar, S_N, X_N,
-S, Ip1bar. Putting the ptap at the left end keeps the channel below the pass devices free.
+The pre-discharge strip lies over the pass network, so that three of its columns line up
+with the pass strips below. X of the true strip and X of the pre-discharge strip share one
+column, and so do the two X_N. The select gate S of each pass strip sits under the
+pre-discharge gate on S, so each pair of gates meets the same trunk at one x. The two
+buffers sit at the cell's ends, each next to the pass strip it restores, so that X and X_N
+run only a short way. The pass strips are drawn with Ip2 on the left, which is what puts
+the S gates under their partners; in the other order S would meet S_N.
 
-No PMOS may sit in NWell over a narrow nBuLay, because Magic with the kit's technology
-reads such P+ Activ as the emitter of a pnp. So every PMOS lies outside both the island
-block and the band, and the only P+ Activ over nBuLay is the island's ptap in the ring's
-hole.
-
-The band along VDD is a change from the plan, and the reason is worth knowing. The island
-needs nBuLay up to y = 3.62 (nmosi.b above the island), so it must cross into the row
-above, and two SDMLp cells in rows that share VDD then meet at whatever offset the placer
-chose. With the island block alone, signoff's abutment check found NBL.a necks and NBL.b
-notches at several offsets and flips. Kit rows that share VDD get nBuLay generated from
-y = 2.75 to 4.81 about the rail (NWell shrunk by 1.495 and grown by 0.495), so we draw the
-lower half of that strip across the whole cell and give the NWell at both side edges the
-kit's profile (from y = 1.75). Every pair of rows then meets in one straight buried layer,
-and the island block hangs below it. The cost is that the PMOS rows sit lower than in kit
-cells, at y = 2.06 to 2.56.
+Our first floorplan put the pass network in an isolated PWell, an island in a ring of
+NWell over nBuLay next to VDD, so that the plain and the body-bias cells could share one
+placement. That island cannot coexist with the kit's rows. Two such cells one site apart
+across VDD break nmosi.d in any floorplan, and ten kit flip-flops and latches in the row
+above break NBL.b (Forbidden arrangements, below). The island only matters where its
+PWell is biased apart from VSS, so the plain cells now sit on the substrate like every
+kit cell, and the island comes back for the `_bb` cells alone. The cell also shrank from
+28 to 15 sites.
 
 Forbidden arrangements
 ----------------------
@@ -159,97 +170,32 @@ fill and decap cells included, in the row above (sharing VDD), in the row below 
 VSS) and beside, at every site offset that brings the two within 3 um and in every flip,
 against each other across both rails, and under rows that end near them. It runs the kit's
 deck on all of them and counts a marker as ours only when the same arrangement with our
-cell swapped for sg13g2_fill_1 lacks it. Its printout, `studies/nbulay_offsets.txt`, is
-from the cells of this commit (13,200 arrangements over the kit's 84 cells, 35 minutes on
-seven cores). What it finds failing goes into
-`block/forbidden_arrangements.txt`.
+cell swapped for sg13g2_fill_1 lacks it. The four cells draw the same wells, implants and
+active, as their digests show, so every family runs on sdmlp_and2_1 and stands for all
+four. What it finds failing goes into `block/forbidden_arrangements.txt`.
 
-.. list-table::
-   :header-rows: 1
+Its printout, `studies/nbulay_offsets.txt`, is from the cells of this commit: 9,100
+arrangements over the kit's 84 cells, 45 minutes on five cores. It finds no marker of ours,
+so the table holds no rule. The only markers at all are NW.b between two of our cells two
+sites apart across VDD with nothing between them, which any two cells with the kit's NWell
+profile give, and which fill closes in a finished row.
 
-   * - arrangement
-     - rule
-     - offsets, in sites, our cell unflipped below
-   * - two SDMLp cells in rows that share VDD, rows completed with fill
-     - nmosi.d
-     - -27 and +27 for the upper cell, an overlap of one site
-   * - sg13g2_dfrbp_1, _2, sg13g2_dfrbpq_1, _2, sg13g2_sdfrbp_1, _2 and sg13g2_sdfrbpq_1, _2
-       in the row above
-     - NBL.b
-     - 6 or 7 offsets of the kit cell in each flip, in two runs of three or four
-   * - sg13g2_dlhrq_1 and sg13g2_lgcp_1 in the row above
-     - NBL.b
-     - 6 or 7 offsets of the kit cell in each flip, in two runs of three or four
-   * - the row above taken up to a site edge and free beyond it, or free up to it and taken
-       beyond, rows completed with fill elsewhere
-     - NBL.b
-     - an edge from -1 to +1 for a row taken on the left, from +27 to +29 for one taken on
-       the right
+The island of our first floorplan gave two kinds of failure in the same study, and they
+are why the floorplan changed. Two cells one site apart across VDD broke nmosi.d, because
+the island's nBuLay band met its mirror image across the rail over only 0.48 um, and any
+shape that meets its mirror image does so over one site or less at some offset. And ten
+kit cells whose NWell starts above 1.80 um from their VSS edge (the eight dfrbp, dfrbpq,
+sdfrbp and sdfrbpq flip-flops, sg13g2_dlhrq_1 and sg13g2_lgcp_1) broke NBL.b in the row
+above at six or seven offsets each, where the kit's generated nBuLay over the island's hole
+left a notch. Raising the hole cleared the kit cells but broke more offsets between our
+own cells. With four cells, signoff's abutment array laid both kinds and failed.
 
-Nothing else gives a marker of ours. No kit cell fails in the row below or beside, pairs
-of our cells across VSS are clean, and so is a row below that ends anywhere near ours. A row
-above that ends at our edge is what a row cut for a macro, or a flow without fill, leaves. The offsets of each cell and flip are in the
-printout. sdmlp_xor2_1 draws the same wells, implants and active as sdmlp_and2_1, as their
-digests show, so the kit families run on sdmlp_and2_1 alone. The previous run, on the same
-floorplan, ran them on both and found the same offsets for each.
-
-The markers come from how the kit's deck makes nBuLay. It generates nBuLay under every
-NWell 2.99 um wide or more (shrunk by 1.495 um and grown by 0.495 um), which in rows that
-share VDD is the strip from 2.75 to 4.81 um that our band matches. Our island needs a hole
-in the NWell, up to 2.77 um, and above the hole the NWell runs only to where the cell in
-the row above starts its own. Beside a kit cell whose NWell starts 1.75 um from its VSS
-edge, as most do, the deck still generates a thin strip above the hole from 3.77 um, which
-our band meets. The ten cells above start theirs higher over part of their width (the
-flip-flops at 1.835, 1.85 and 2.215 um, sg13g2_dlhrq_1 at 1.87 um, sg13g2_lgcp_1 at 1.89 um).
-Where such a stretch ends 0.7 to 1.7 um beside our hole, the strip above the hole and the
-kit cell's own strip leave a notch narrower than NBL.b's 1.5 um. No other kit cell starts
-its NWell above 1.80 um.
-
-The floorplan can trade these for arrangements among our own cells, but it cannot clear
-both. Raising the hole's top to 2.93 um, which nmosi.c allows, keeps the NWell above it
-under 2.99 um beside any kit cell (the lowest, sg13g2_sdfrbp_1, starts at 1.65 um), so the
-deck never generates nBuLay there. A run of the kit's deck during the review of this
-change found all ten cells clean with it at every offset and flip. Two of our cells across
-VDD then fail NBL.b at -16 to -14, -4 to -2, +2 to +4 and +14 to +16 besides -27 and +27,
-because the other cell's band now covers the bare stretch above the hole only in part, and
-signoff's abutment item fails on its present list (`signoff run --only abutment` on that
-variant, NBL.b twice). We keep the lower hole. In a dual-rail block our cells meet each
-other across VDD far more often than they meet these ten cells, and the placement hook
-below moves a kit cell more cheaply than one of ours. The one-site overlap stays in either
-floorplan. Between two holes the NWell is only 2.02 um tall and nothing is generated, so the
-two drawn bands must meet at the rail. Where two drawn shapes meet across the rail over
-less than 0.62 um, NWell over nBuLay has a neck that nmosi.d flags, and since offsets step
-by 0.48 um, any shape that meets its mirror image does so over 0.48 um or less at some
-offset. We cannot draw nBuLay into the row above instead, because it would lie under the
-neighbour's PMOS (R1).
-
-So the rule goes into the flow. `block/arrangements.tcl` runs after detailed placement as
-ORFS's POST_DETAIL_PLACE_TCL. It dumps the placement and asks `block/arrangements.py` for
-the forbidden pairs. For each it moves one cell, the kit cell rather than ours and never
-one that is FIRM, by the fewest sites (at most 60) to a free place where it forms no
-forbidden pair, and legalises again with detailed_placement, for at most five rounds. It
-then sets FIRM on every cell whose master the table names, so that CTS, global route and
-filler insertion cannot slide one back. FIRM does not stop timing repair from swapping a
-flip-flop for another drive in place, whose forbidden offsets differ, and marking the cells
-don't-touch stops CTS from connecting their clock pins, so a design that uses the flagged
-flip-flops lists their other drives in DONT_USE_CELLS. The platform already lists
-sg13g2_dfrbp_2, so our block, which uses sg13g2_dfrbp_1 only, needs nothing more.
-`make block` ends with `python3 block/arrangements.py check`, which reads the final
-database and fails on any forbidden pair, on a row that shares a rail with one of our
-cells and ends where the table forbids, on a cell flipped against its row, on a database
-it cannot read, and on an instance off the rows.
-
-Signoff's abutment item lays our cells beside and across the rails from every cell of
-`library.abuts` in one array, at whatever offsets the array gives. With the ten cells added
-to the list, its array lays two of our cells one site apart across VDD and three of the ten
-cells at failing offsets above ours, and the item fails (`signoff run --only abutment` with
-the ten cells added, NBL.b seven times and nmosi.d once). We keep the earlier list, whose
-array happens to lay no forbidden arrangement, and tests/test_nbulay_study.py holds the
-longer list as an expected failure. At a release signoff lays 5,000 junctions instead of
-500, so this floorplan cannot pass the item then. Getting there needs a decision in the
-plan. The plain cells could keep their pass network in the substrate PWell, since their
-island is tied to VSS anyway, the `_bb` cells could span two rows, or the specification
-could admit a placement rule.
+`block/arrangements.tcl`, the placement hook that moves a cell out of a forbidden pair
+after detailed placement and sets the cells the table names FIRM, and `python3
+block/arrangements.py check`, which reads the final database, still run in `make block`.
+With an empty table they move nothing and find nothing, and the check still fails on a
+cell flipped against its row and on a database it cannot read. tests/test_arrangements.py
+runs both on a table of made-up rules.
 
 Power grid clearance
 --------------------
@@ -275,12 +221,11 @@ clear of any stack at any x, as the kit's cells do by having no Via1 or Metal2 n
      - 0.43 um, a pad as tall as the 0.44 um rail plus Mn.b
      - Mn.b
 
-Three connections change for it. The buffer PMOS reach VDD through a Via1 on the top
-track, with a Metal1 tab from there to the rail. The outputs need no trunk, because a
-Metal2 strap joins their drain pads, which leaves the top track free for those tabs. And
-the pre-discharge pairs reach VSS through a short trunk in the top channel, a Metal2 strap
-down to a tie column right of their strip, and a Metal1 finger from that column to the
-rail. The tie costs one site, so both cells grew from 27 to 28 sites.
+The buffers reach the rails as kit cells do, with a Metal1 strap from each source pad
+straight to its rail, and no cut at all. The pre-discharge pairs sit in the PMOS row but
+end on VSS, so their source pad drops a Metal2 strap between the pass strips to a tie on
+the NMOS row, and a Metal1 finger runs from the tie to the VSS rail. Its two Via1 sit at
+y = 0.64 and 3.05 and its Metal2 runs from 0.495 to 3.195, inside both limits.
 tests/test_layout.py holds both distances for every generated cell.
 
 Wiring
@@ -291,25 +236,44 @@ terminal reaches its trunk by a vertical branch, on poly from a gate and on Meta
 S/D pad. Since a branch never crosses a trunk on its own layer, the channel has no
 vertical constraints as long as no two nets drop branches of one layer at the same x,
 which the router checks. Where no track holds a net the router stops with an error rather
-than reaching for another layer.
+than reaching for another layer. The cell has one channel, between the NMOS and the PMOS
+rows, and every net but the outputs and the supplies meets there.
 
 .. list-table::
    :header-rows: 1
 
-   * - channel
-     - tracks (y)
-     - nets in sdmlp_and2_1
-   * - bottom, below the island and the PMOS rows
-     - 0.60, 0.99, 1.38, 1.77
-     - B, B_N, X, X_N
-   * - top, above the island and the PMOS rows
-     - 2.79, 3.18
-     - A, A_N, VSS, Z, Z_N
+   * - track (y)
+     - sdmlp_and2_1
+     - sdmlp_or2_1
+     - sdmlp_xor2_1
+     - sdmlp_mux2_1
+   * - 1.08
+     - B, Z, Z_N
+     - B_N, Z, Z_N
+     - A, X_N, Z
+     - S_N, Z, Z_N
+   * - 1.47
+     - A_N, X
+     - X, X_N
+     - A_N, X, Z_N
+     - A_N, B_N, X
+   * - 1.86
+     - B_N
+     - A, A_N, B
+     - B_N
+     - B, S
+   * - 2.25
+     - A, X_N
+     -
+     - B
+     - A, X_N
 
-The track pitch is 0.39 um. The lowest track keeps M1.e from the wide VSS rail, and the
-top track keeps M1.e from the VDD rail and carries the VDD tabs of the buffers. Pair
-matching of X with X_N and Y with Y_N comes with a later issue. Today the X trunk is
-7.35 um and the X_N trunk 7.86 um long.
+The track pitch is 0.39 um. Four tracks is all the room between the rows, because pSD.i
+holds the PMOS top to 3.30 under the kit's pSD edge and M1.b keeps each outer track from
+the pads of its row. The outputs need no trunk, because a Metal2 strap joins their drain
+pads. The X and X_N trunks are each 1.81 um long, since the two halves of the cell mirror
+each other, but they sit on different tracks with different neighbours. Pair matching of
+X with X_N and Y with Y_N comes with a later issue.
 
 Corners
 -------
@@ -358,36 +322,60 @@ INV1's points, and the specification asks for at least 40 mV.
      - INV1 gain -1 points (V)
    * - sdmlp_and2_1
      - tt
-     - 89.6
-     - 89.6, 153.7
-     - 1.003, 0.545
+     - 108.1
+     - 108.1, 166.0
+     - 1.019, 0.528
      - 0.637, 0.849
    * - sdmlp_and2_1
      - ss
-     - 54.7
-     - 54.7, 91.4
-     - 0.859, 0.527
+     - 71.3
+     - 71.3, 104.3
+     - 0.875, 0.506
+     - 0.585, 0.767
+   * - sdmlp_or2_1
+     - tt
+     - 104.1
+     - 104.1, 163.0
+     - 1.012, 0.533
+     - 0.637, 0.849
+   * - sdmlp_or2_1
+     - ss
+     - 66.1
+     - 66.1, 99.9
+     - 0.867, 0.519
      - 0.585, 0.767
    * - sdmlp_xor2_1
      - tt
-     - 89.2
-     - 89.2, 149.5
-     - 0.998, 0.546
+     - 102.8
+     - 102.8, 163.0
+     - 1.012, 0.534
      - 0.637, 0.849
    * - sdmlp_xor2_1
      - ss
-     - 53.8
-     - 53.8, 86.2
-     - 0.853, 0.530
+     - 62.0
+     - 62.0, 99.2
+     - 0.867, 0.521
+     - 0.585, 0.767
+   * - sdmlp_mux2_1
+     - tt
+     - 104.0
+     - 104.0, 162.6
+     - 1.012, 0.533
+     - 0.637, 0.849
+   * - sdmlp_mux2_1
+     - ss
+     - 66.9
+     - 66.9, 99.4
+     - 0.867, 0.518
      - 0.585, 0.767
 
 These come from `signoff sim signoff/bolanes.toml CELL --corner CORNER` on the extracted
-netlists of this commit, the runs that `make` repeats. The low side sets the margin
-everywhere: after a 1 the pre-discharge pair leaves X about 30 mV higher on the extracted
-cell than on the schematic (0.516 V at tt, from the same bench run with cells/sdmlp_and2_1.spice
-as its netlist), because the node now shares charge with the
-wiring and the MID diffusion. The plan's schematic study gave 119 mV and 87 mV on the low
-side.
+netlists of this commit, the runs that `make` repeats.
+
+The low side sets the margin everywhere. After a 1 the pre-discharge pair leaves X near
+0.53 V at tt, where INV1 starts to switch at 0.64 V. The plan's schematic study gave 119 mV
+and 87 mV on the low side, and the extracted cells come out 11 to 16 mV under it at tt and
+16 to 25 mV under it at ss.
 
 Routed block
 ------------
@@ -423,12 +411,13 @@ The plan asked for a core of at least 120 um for the platform's power ring. The 
 its stripes build on this 60 um core, and the final GDS passes the kit's deck, so we keep
 the smaller block for CI's sake.
 
-`block/adjacent_rows.tcl` places nine SDMLp cells before placement, with status FIRM, so
-that every run lays the arrangements we must prove and no later legalisation moves them.
-Rows 4 and 5 share VDD, and so do rows 6 and 7 and rows 8 and 9, while rows 5 and 6 share
-VSS. The sixth cell sits under the grid's VDD stripe, so that a grid via stack lands on its
-rail beside a VDD tab. The last three lay the offsets just outside the forbidden one-site
-overlap across VDD, so that the kit's deck on the final GDS sees them too.
+`block/adjacent_rows.tcl` places nine SDMLp cells and one kit flip-flop before placement,
+with status FIRM, so that every run lays the arrangements we must prove and no later
+legalisation moves them. Rows 2 and 3 share VDD, and so do rows 4 and 5, rows 6 and 7 and
+rows 8 and 9, while rows 5 and 6 share VSS. chain3_stage0 sits under the grid's VDD stripe,
+so that a grid via stack lands on its rail beside a VDD strap, with sg13g2_dfrbp_1 above it.
+The last three meet across VDD one site apart, to either side, the arrangement that broke
+the island floorplan.
 
 .. list-table::
    :header-rows: 1
@@ -447,19 +436,23 @@ overlap across VDD, so that the kit's deck on the final GDS sees them too.
      - as the row
    * - chain2_stage1
      - 5
-     - 73, overlapping chain2_stage0 by 15 sites
+     - 68, overlapping chain2_stage0 by 7 sites
      - flipped in x
    * - chain3_stage0
      - 2
-     - 82, its second VDD tab under the stripe at x = 70.46 to 72.66 um
+     - 94, its second VDD strap under the stripe at x = 70.46 to 72.66 um
+     - as the row
+   * - capture1 (sg13g2_dfrbp_1)
+     - 3
+     - 70, over the left 5 sites of chain3_stage0
      - as the row
    * - chain0_stage0
      - 7
-     - 34, overlapping chain1_stage2 by 2 sites (offset 26)
+     - 22, overlapping chain1_stage2 by one site (offset 14)
      - as the row
    * - chain0_stage2, chain0_stage1
      - 8, 9
-     - 60 and 88, touching at a corner (offset 28)
+     - 60 and 46, overlapping by one site (offset -14)
      - as the row
 
 The run of this commit, `make block`, gave the figures below.
@@ -470,28 +463,21 @@ The run of this commit, `make block`, gave the figures below.
    * - figure
      - value
    * - instances, fill and decap included
-     - 249
+     - 287
    * - detailed-route violations
      - 0, as block/route_status.py reads the router's report and log
    * - signoff routed item
-     - both cells used as now drawn, DRC no violation, LVS 988 devices match
-   * - forbidden pairs after detailed placement, cells moved
-     - 0 and 0, as block/arrangements.tcl logged it
-   * - cells set FIRM after detailed placement
-     - 15, the 7 SDMLp cells that were not yet FIRM and the 8 sg13g2_dfrbp_1
+     - all four cells used as now drawn, DRC no violation, LVS 1046 devices match
+   * - placement hook after detailed placement
+     - no forbidden pair, no cell moved or set FIRM, since the table holds no rule
    * - final database, `block/arrangements.py check`
-     - 249 instances, 22 pairs within reach of a forbidden range, none forbidden, no
-       forbidden row end
+     - 287 instances, each on a row in the row's orientation
    * - flow time on two threads
-     - about 2 minutes
-
-The placer chose no forbidden arrangement in this run, so the hook moved nothing here.
-tests/test_arrangements.py runs the same hook in OpenROAD on a DEF with two of our cells
-one site apart across VDD, where it moves one, and the check passes once fill is in.
+     - about 2.5 minutes
 
 `block/pair_capacitance.txt` lists the extracted capacitance of every dual-rail pair after
-routing. In this run the largest difference is 2.86 fF, on the converter pair d5 and d5_n,
-and 1.19 fF among the pairs that our cells drive (c2s3 and c2s3_n). 21 of 24 pairs differ
+routing. In this run the largest difference is 3.86 fF, on the converter pair d0 and d0_n,
+and 1.05 fF among the pairs that our cells drive (c1s3 and c1s3_n). 19 of 24 pairs differ
 by more than the 0.15 fF that the specification allows inside a cell, so routing between
 cells undoes far more than any in-cell matching can win. The report sets
 OpenRCX's ground part of each net beside an estimate from the routed wires and the
@@ -504,21 +490,67 @@ Pin access
 make_tracks.tcl, and counts, for every signal pin at every Metal2 track phase (7), Metal3
 track phase (8) and flip, the legal Via1 positions on a Metal2 track and the legal Via2
 positions on the pin's own Metal2. It fails when a pin has neither at some placement.
-Both cells pass. A and A_N of sdmlp_and2_1 and A_N of sdmlp_xor2_1 have a single Via2
-position at five of the eight Metal3 phases, and our cuts lie off the 0.06 um grid of the
-track phases, so Via1 access exists only where a track meets one of our own cuts. On the
-abstract that stopped the first block run, the check finds no access for A, A_N, Y and Y_N,
-the pins the router named in DRT-0073.
+
+In this floorplan Metal2 crosses the channel every 0.51 um over the pass network, so no pin
+has a Via1 position on a Metal2 track, and every pin is reached by a Via2 on Metal2 of its
+own. A pin with a S/D terminal has its branch. A pin that reaches only gates, S and S_N of
+MUX2 and B and B_N of XOR2, gets a Metal2 stub that rises from its trunk through one of the
+two uncontacted columns of the pre-discharge strip up to y = 3.30. The pass-strip branch
+under that column must then end two tracks lower, so that the two Metal2 ends keep Mn.b,
+and the generator tries each way to give the stubs their columns until the channel
+closes. Without the stubs, the first block run with MUX2 stopped at DRT-0073 on S, and the
+check found no access for the four pins.
+
+All four cells pass. A_N and B of sdmlp_and2_1, B_N of sdmlp_or2_1, A and A_N of
+sdmlp_xor2_1, and A, A_N and B_N of sdmlp_mux2_1 have a single Via2 position at their worst
+placement.
+
+Faults
+------
+
+Each fault is a patch under `tests/faults/` that signoff's faults check applies to a copy
+of the project, with `make layout` to redraw what the patch touches. The check passes only
+when the item the entry names fails on the copy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - what the patch does
+     - caught by
+   * - mux2_select_swapped
+     - S and S_N exchanged at the four pass gates of sdmlp_mux2_1, in the schematic and so
+       in the layout
+     - logic, sdmlp_mux2_1 Y at tt
+   * - predischarge_pmos_removed
+     - XM10, the series PMOS between MID_N and VSS, dropped from sdmlp_and2_1's schematic
+       and layout alike
+     - logic, sdmlp_and2_1 Y_N at tt
+   * - predischarge_pmos_undrawn
+     - the same PMOS left out of the layout only
+     - lvs, sdmlp_and2_1
+   * - mux2_predischarge_pmos_removed
+     - XM10 dropped from sdmlp_mux2_1's schematic and layout alike
+     - logic, sdmlp_mux2_1 Y_N at tt
+
+Two details make these work. With its select gates lined up under the pre-discharge
+gates, a MUX2 whose pass gates swap S and S_N would put two nets on one column, so the
+first patch also turns the pass strips round, as a layout drawn from that schematic
+would. And signoff's logic check samples the states of a cell with three input pairs, so it
+ran MUX2 through the spacer only at power-up and missed a missing pre-discharge PMOS.
+The configuration therefore gives MUX2 its own vectors, every legal state with the spacer
+after it, and the fourth fault holds that in place.
 
 What is still open
 ------------------
 
-signoff judges drc, abutment, lvs, pex, lef, original, logic, routed, rebuilt and lock,
-and all of them pass for both cells. The Liberty files have pins, functions and area but no timing
-tables, so signoff's liberty and arcs items for these cells wait for the characteriser.
-The variance, skew, toggle and pair rows wait for their benches. The list in
-`signoff/pending` names each of them with its reason, and the specification's rows for the
-cells not drawn yet.
+signoff judges drc, abutment, lvs, pex, lef, original, logic, routed, faults, rebuilt and
+lock, and all of them pass for the four cells. The Liberty files have pins, functions and
+area but no timing tables, so signoff's liberty and arcs items for these cells wait for the
+characteriser, and so do the input capacitances that our placeholder misses by more than
+signoff allows (the data pins of all four cells and MUX2's select pair). The variance,
+skew, toggle and pair rows wait for their benches. The list in `signoff/pending` names
+each of them with its reason, and the specification's rows for the cells not drawn yet.
 
 Rules the later parts must keep, from a second review of the plan:
 
@@ -529,6 +561,6 @@ Rules the later parts must keep, from a second review of the plan:
 * In the routed block, the VBN port reaches every `_bb` island with no buffer in the net:
   the net is kept out of port buffering and repair, and the final database is checked to
   connect only the port and the VBN pins.
-* Every block with SDMLp cells keeps out the arrangements of
-  `block/forbidden_arrangements.txt` and checks its final database, as the routed block
-  does, until the plan settles the floorplan (Forbidden arrangements, above).
+* The `_bb` cells bring the isolated PWell back, and with it the arrangements that broke
+  the kit's deck (Forbidden arrangements, above). They must meet every kit cell as the
+  plain cells do, or the study must list what they cannot meet.

@@ -4,7 +4,8 @@ Design review of the bolanes plan
 The plan's review gave ten findings, R1 to R10, a review of the revised order gave R11 to
 R15, and a later reading of the plan and the specification gave five more cases. A review
 of the change that made pins reachable and added the routed block gave C1 to C8, and a review
-of the change that enforces the forbidden arrangements gave D1 to D11. This page carries every
+of the change that enforces the forbidden arrangements gave D1 to D11. Reviews of OR2, MUX2
+and the faults gave E1 to E7, and of the floorplan on the substrate F1 onwards. This page carries every
 one of them, what we did about it, and the test or signoff item that covers it. A finding whose part is not built yet says
 which step of the plan's order of work brings it.
 
@@ -24,21 +25,21 @@ Findings of the plan's review
      - high
      - A PMOS in NWell over a narrow nBuLay is extracted by Magic as a pnpMPA, so every
        SDMLp cell with PMOS above or below its island fails lvs and extraction.
-     - No P+ Activ lies in NWell over nBuLay. The PMOS sit beside the island and below the
-       band along VDD, outside nBuLay. The one P+ Activ over nBuLay is the island's own
-       ptap, in the ring's hole and out of NWell, which Magic reads as a ptap.
-     - tests/test_layout.py (R1 tests), and signoff's lvs and pex items for sdmlp_and2_1
-       and sdmlp_xor2_1
+     - The plain cells now draw no nBuLay at all, since their pass network sits on the
+       substrate (doc/design.rst, Floorplan). The finding comes back with the island of
+       the `_bb` cells.
+     - tests/test_layout.py (no nBuLay in any generated cell), and signoff's lvs and pex
+       items for all four cells; for the island, plan step 4 (the `_bb` cells)
    * - R2
      - high
      - nBuLay from y = 0.65 um comes 0.83 um from the N+ Activ of a flipped sg13g2_fill_1
        below, and islands in flipped rows leave 1.30 um across VSS and 0.04 um across VDD.
-     - nBuLay starts at y = 0.82 um and 0.90 um from the left edge, island Activ lies in
-       y = 2.06 to 2.38 um, the ring's hole in 1.67 to 2.77 um. Across VDD we went further
-       than the plan, with a full-width band that matches the kit's generated strip (second
-       review, case 2).
-     - tests/test_layout.py (R2 tests), signoff's abutment item rows_3.78um with the five
-       kit cells of library.abuts, and studies/nbulay_offsets.py
+     - The island drew nBuLay from y = 0.82 um with a full-width band along VDD, and it
+       still could not meet every kit cell (second review, case 2). The plain cells now sit
+       on the substrate with the kit's own wells, so they draw no nBuLay.
+     - tests/test_layout.py (the kit's well and implant profile), signoff's abutment item
+       rows_3.78um with the fourteen kit cells of library.abuts, and
+       studies/nbulay_offsets.py; the island comes back with the `_bb` cells, plan step 4
    * - R3
      - high
      - signoff re-simulates an arc as one complementary pair flipping, while the planned
@@ -88,7 +89,7 @@ Findings of the plan's review
      - At 1.08 V and 125 C the internal node misses INV1's gain -1 point by 2 mV.
      - The library is signed off at the kit's 1.5 V corners, and margin_mv on the
        extracted cell has a binding row of 40 mV.
-     - signoff spec rows sdmlp_and2_1_margin and sdmlp_xor2_1_margin at tt and ss
+     - signoff spec rows CELL_margin of all four SDMLp cells at tt and ss
        (bolanes/levels.py), tests/test_levels.py, and its comparison with a plain INV1
        deck
    * - R10
@@ -135,13 +136,13 @@ parts gave five more findings.
      - high
      - A cell moved after placement to dodge a forbidden arrangement is moved again, when the
        flow legalises in CTS and global route and then inserts fill and decap cells.
-     - No floorplan inside the row clears every arrangement (doc/design.rst, Forbidden
-       arrangements), so the block enforces the rule. block/arrangements.tcl runs after
-       detailed placement, moves one cell of each pair that block/forbidden_arrangements.txt
-       forbids, legalises again, and then sets FIRM on every cell whose master the table
-       names, so CTS, global route and filler insertion leave them in place. Timing repair can
-       still swap a flip-flop's drive in place (D4). `make block` ends with
-       `block/arrangements.py check` on the final database, which fails on any forbidden pair.
+     - block/arrangements.tcl runs after detailed placement, moves one cell of each pair
+       that block/forbidden_arrangements.txt forbids, legalises again, and then sets FIRM on
+       every cell whose master the table names, so CTS, global route and filler insertion
+       leave them in place. Timing repair can still swap a flip-flop's drive in place (D4).
+       `make block` ends with `block/arrangements.py check` on the final database, which
+       fails on any forbidden pair. Since the plain cells moved onto the substrate, the
+       table holds no rule, so both run with nothing to act on.
      - tests/test_arrangements.py (table, pairs just inside and outside each range in both
        orders, moves, a missing or garbled database, and the hook run by OpenROAD on a DEF
        with a forbidden pair); the check on the final database in `make block`; the signoff
@@ -156,10 +157,9 @@ parts gave five more findings.
        NWell, nBuLay, Activ and pSD, and a unit test fails when the generator draws other
        geometry, so a floorplan change forces a fresh study. The block keeps SDMLp cells in
        adjacent rows on purpose, now also at the offsets just outside the forbidden one.
-     - tests/test_nbulay_digest.py and the study's run of this commit. Partly open:
-       `library.abuts` with the ten flagged cells fails signoff's abutment item, since no
-       floorplan in the row clears them, so the list stays as it was and
-       tests/test_nbulay_study.py holds the longer one as an expected failure
+     - tests/test_nbulay_digest.py and the study's run of this commit, which finds nothing
+       of ours; `library.abuts` names the ten cells that failed with the island, and
+       signoff's abutment item passes with them (tests/test_nbulay_study.py)
    * - R15
      - medium
      - The platform's Metal2 tracks are 0.42 um apart and sites 0.48 um, so a cell meets seven
@@ -286,10 +286,10 @@ and ran the kit's deck, the tests and OpenROAD on copies of the tree.
      - high
      - `library.abuts` still lacks the ten cells the study flags, and the abutment item
        passes on a list chosen for it.
-     - Not fixed. With the ten cells the item fails on arrangements that no floorplan in the
-       row can clear, and the pending list takes no new row but a tool's, so the list stays
-       and the longer one is an expected failure in CI. This needs a decision in the plan.
-     - still open and listed: tests/test_nbulay_study.py (expected failure), doc/design.rst
+     - Fixed later. With the island the item failed on arrangements that no floorplan in the
+       row can clear, so the decision went into the floorplan: the plain cells moved onto the
+       substrate (E1), and `library.abuts` now names the ten cells.
+     - signoff's abutment item; tests/test_nbulay_study.py
    * - D4
      - medium
      - Timing repair swaps a FIRM sg13g2_dfrbpq_1 for sg13g2_dfrbpq_2 in place, whose
@@ -299,8 +299,8 @@ and ran the kit's deck, the tests and OpenROAD on copies of the tree.
        list the other drives of the flagged flip-flops in DONT_USE_CELLS. The platform lists
        sg13g2_dfrbp_2 already, which covers our block. The final check fails on any swap
        that lands in a forbidden place.
-     - the check on the final database; still open for designs that leave the other drives
-       usable
+     - the check on the final database; since the plain cells moved onto the substrate the
+       table names no flip-flop, so no swap can land in a forbidden place
    * - D5
      - medium
      - The digest leaves out nBuLay:block and PWell:block, which the deck uses, and the kit's
@@ -344,6 +344,75 @@ and ran the kit's deck, the tests and OpenROAD on copies of the tree.
      - Both corrected.
      - README, doc/design.rst
 
+Findings of the review of OR2, MUX2 and the faults
+--------------------------------------------------
+
+One reviewer who had no part in the change read the issue, the plan's sections on the
+SDMLp cell and the faults, and the change while the cells still had the isolated PWell.
+The reviewer ran the build, `signoff run --only` on every group, the unit tests, the
+pin-access check and probes in a copy, but not `make block`, the nBuLay study or a whole
+`signoff run`.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix, or why none
+     - covered by
+   * - E1
+     - high
+     - With four cells, signoff's abutment array lays two of them one site apart across
+       VDD (nmosi.d) and sg13g2_dfrbp_1 above three of them (NBL.b), and the item fails.
+     - The plain cells now sit on the substrate and draw the kit's wells (doc/design.rst,
+       Floorplan), and `library.abuts` names all ten kit cells that failed before.
+     - signoff's abutment item, with fourteen kit cells
+   * - E2
+     - high
+     - The arcs capacitance items of OR2 and MUX2 fail, and pending lists them for AND2
+       and XOR2 only. MUX2's S reads 4.08 fF in Liberty against about 6 fF measured.
+     - Each failing pin has its own row in signoff/pending, with the reason that the
+       placeholder in bolanes/views.py counts gates and diffusion but no wiring. The
+       characteriser measures them (plan step 3).
+     - signoff/pending
+   * - E3
+     - high
+     - The nBuLay study did not cover OR2 and MUX2, and block/arrangements.py skips a
+       master that the table does not name.
+     - The study ran again on all four cells of the new floorplan. A cell the study has not
+       covered fails tests/test_nbulay_digest.py, which compares the printout with every
+       cell the generator draws, so the check never meets a cell it was not told about.
+     - tests/test_nbulay_digest.py and the study's run of this commit
+   * - E4
+     - medium
+     - signoff's logic check samples MUX2's states, returns to the spacer only at power-up,
+       and passes a MUX2 without XM10.
+     - MUX2 has its own `vectors`, every legal state followed by the spacer, and a fourth
+       fault drops XM10 from MUX2 and must fail logic.
+     - the fault mux2_predischarge_pmos_removed in signoff's faults check
+   * - E5
+     - medium
+     - doc/design.rst and this page still spoke of two cells and of the old block run.
+     - Both rewritten from the runs of this change.
+     - doc/design.rst, this page
+   * - E6
+     - low
+     - The study groups cells by digests of NWell, nBuLay, Activ, pSD and the two block
+       layers, but the kit's NBL and nmosi rules also read Cont, GatPoly, the metals, nSD
+       block and SalBlock.
+     - Left as it is. The plain cells draw no nBuLay now, and none of our cells draws nSD
+       block or SalBlock. The grouping matters again for the `_bb` cells, whose island
+       rules read nets.
+     - not covered; plan step 4 (the `_bb` cells)
+   * - E7
+     - low
+     - studies/input_pair_capacitance.py compared S/S_N only where it found a net S, so a
+       netlist that lost S would drop the pair in silence.
+     - The pairs come from the schematic's ports.
+     - tests/test_review_cases.py
+
 Cases from a second review of the plan
 --------------------------------------
 
@@ -363,32 +432,28 @@ the plan as written, and each line below says what we ran to show it.
        B_N to Y_N through the device gated by B_N without waiting for A, so half the
        transitions draw the output peak early and the skew row cannot be met.
      - studies/early_evaluation.py runs the extracted sdmlp_and2_1 at tt with one pair
-       300 ps ahead. With B leading and B = 0, Y_N crosses VDD/2 23 ps before A's edge and
-       the current peaks 13 to 18 ps before it; with B = 1 both wait for A. The run also shows
-       the mirror case on the return to the spacer: with A returning first and B = 1, the
-       output falls 81 to 87 ps after A. Removing this needs another cell than Table I
-       gives, which we leave to the study benches.
+       300 ps ahead, on the floorplan of this change. With B leading and B = 0, Y_N crosses
+       VDD/2 52 ps before A's edge and the current peaks 25 ps before it; with B = 1 both
+       wait for A. The run also shows the mirror case on the return to the spacer: with A
+       returning first and B = 1, the output falls 77 to 79 ps after A. Removing this needs
+       another cell than Table I gives, which we leave to the study benches.
      - still open and listed: tests/test_review_cases.py holds the requirement as an
-       expected failure, and the variance_skew rows of both cells stay in
+       expected failure, and the variance_skew rows of all four cells stay in
        signoff/pending with this reason
    * - 2
      - Two SDMLp cells in rows that share VDD break NBL.a and NBL.b at some site offsets
        and flips, and a library that passes sign-off can fail DRC in a user's block.
-     - The cell draws nBuLay across its whole width from y = 2.75 um, the lower half of
-       the strip the kit generates about each shared VDD rail, and its side NWell keeps the
-       kit's profile. studies/nbulay_offsets.py lays every kit row cell above, below and
-       beside our cells, our cells against each other, and rows that end near them, 13,200
-       arrangements. The case's
-       offsets (13 to 15 sites) are clean, and so is every kit cell below or beside. Two kinds of
-       arrangement still fail, two of our cells one site apart across VDD (nmosi.d), and
-       ten kit cells whose NWell starts above 1.80 um from their VSS edge in the row above
-       at some offsets (NBL.b). doc/design.rst (Forbidden arrangements) shows from the
-       rules' numbers that no floorplan in the row clears them, so the block moves cells out
-       of them after detailed placement and checks its final database.
-     - partly fixed, still open and listed: block/forbidden_arrangements.txt with
-       tests/test_arrangements.py and the check in `make block`; the routed block's row of
-       signoff/pending; `library.abuts` with the flagged cells fails signoff's abutment item,
-       held as an expected failure in tests/test_nbulay_study.py
+     - The island cell drew nBuLay across its whole width from y = 2.75 um, the lower half of
+       the strip the kit generates about each shared VDD rail, and its side NWell kept the
+       kit's profile. studies/nbulay_offsets.py found that two kinds of arrangement still
+       failed with the island, two of our cells one site apart across VDD (nmosi.d), and
+       ten kit cells in the row above at some offsets (NBL.b), and that no floorplan with
+       the island in one row clears both. The plain cells now sit on the substrate with the
+       kit's wells and no nBuLay (doc/design.rst, Floorplan), and the study of this change,
+       9,100 arrangements, finds no marker of ours.
+     - fixed for the plain cells: the study's printout with tests/test_nbulay_digest.py,
+       and signoff's abutment item with the ten cells in `library.abuts`. The island comes
+       back with the `_bb` cells (plan step 4), and the case with it
    * - 3
      - The block flow may buffer the VBN port like a signal, so every `_bb` island sits
        near 0 V while LVS still passes.
@@ -400,12 +465,15 @@ the plan as written, and each line below says what we ran to show it.
      - pair_mismatch_ff measures only X/X_N and Y/Y_N, so an input pair 1 fF apart passes.
      - The rule is in the pair bench's description (doc/design.rst): matching and the
        figure cover A/A_N, B/B_N and S/S_N too. studies/input_pair_capacitance.py sums the
-       extracted wiring capacitance: X/X_N differs by 0.62 fF in AND2 and 0.56 fF in XOR2,
-       and XOR2's A/A_N by 0.21 fF, all past the 0.15 fF bound, before any matching.
+       extracted wiring capacitance of the cells of this change. Every cell has a pair past
+       the 0.15 fF bound before any matching, B/B_N in all four (0.23 to 0.78 fF), X/X_N in
+       AND2 (0.25 fF) and A/A_N in XOR2 (0.61 fF). The select pair of MUX2 differs by
+       0.11 fF.
      - not built yet: brief:router:pair_matching and the pair rows in signoff/pending
    * - 5
      - A MUX2 skew stimulus with one pair early and two together misses the order S and B
        together, A late, which reveals S.
      - The rule is in the bench's description (doc/design.rst): every arrival order of the
        three pairs, each pair last alone too, on evaluation and on the spacer.
-     - not built yet: brief:cell:sdmlp_mux2_1 in signoff/pending carries the case
+     - not built yet: sdmlp_mux2_1 is drawn, and the variance_skew row of it in
+       signoff/pending carries the case until the skew bench comes (plan step 5)

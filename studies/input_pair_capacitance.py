@@ -8,11 +8,17 @@ the input pairs are from the same bound.
 import pathlib
 import sys
 
-from bolanes import levels, netlist
+from bolanes import levels, netlist, schematic
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-CELLS = ("sdmlp_and2_1", "sdmlp_xor2_1")
+CELLS = ("sdmlp_and2_1", "sdmlp_or2_1", "sdmlp_xor2_1", "sdmlp_mux2_1")
 PAIRS = (("X", "X_N"), ("Y", "Y_N"), ("A", "A_N"), ("B", "B_N"))
+SELECT = ("S", "S_N")
+
+
+def pairs(cell):
+    """The pairs to compare in a cell, its select pair too where its schematic has one."""
+    return PAIRS + ((SELECT,) if SELECT[0] in schematic.ports(schematic.CELLS[cell]) else ())
 BOUND_FF = 0.15
 
 
@@ -81,7 +87,7 @@ def main():
                 text = path.read_text()
             except OSError as error:
                 raise StudyError(f"can't read {path}: {error.strerror}; run `signoff extract signoff/bolanes.toml`") from None
-            rows = differences(totals(text, cell))
+            rows = differences(totals(text, cell), pairs(cell))
             report += ["", cell, f"{'pair':10} {'true_ff':>8} {'false_ff':>8} {'diff_ff':>8} {'past_bound_ff':>13}"]
             for true, true_ff, false, false_ff, difference in rows:
                 report.append(f"{true + '/' + false:10} {true_ff:8.3f} {false_ff:8.3f} {difference:8.3f} {difference - BOUND_FF:13.3f}")

@@ -25,7 +25,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 FOLDER = ROOT / "build" / "studies" / "nbulay_offsets"
 TABLE = ROOT / "block" / "forbidden_arrangements.txt"
 TOP = "nbulay_offsets"
-CELLS = ("sdmlp_and2_1", "sdmlp_xor2_1")
+CELLS = ("sdmlp_and2_1", "sdmlp_or2_1", "sdmlp_xor2_1", "sdmlp_mux2_1")
 FILL = "sg13g2_fill_1"
 
 SITE = 480
@@ -101,14 +101,14 @@ def pair_offsets(lower, upper):
     return range(-((upper + REACH) // SITE), (lower + REACH) // SITE + 1)
 
 
-def pair_arrangements(layout, widths):
+def pair_arrangements(layout, widths, studied):
     """Two SDMLp cells in rows that share a rail, the lower one unflipped in x."""
     found = []
     fill = layout.cell(FILL)
     for rail, (lower_flip, upper_flips) in SHARING.items():
         for filled in (False, True):
-            for lower in CELLS:
-                for upper in CELLS:
+            for lower in studied:
+                for upper in studied:
                     for upper_flip in upper_flips:
                         key = (rail, "filled" if filled else "bare", lower, lower_flip, upper, upper_flip)
                         for offset in pair_offsets(widths[lower], widths[upper]):
@@ -246,7 +246,7 @@ def kit_cells(layout):
 def build(parts, only, write, studied):
     """Lay every arrangement in a common grid and, if asked, write one GDS per part with every parts-th arrangement.
 
-    The kit and row-end families run on the studied cells, one of each set of cells whose drawn wells are alike."""
+    Every family runs on the studied cells, one of each set of cells whose drawn wells are alike."""
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise StudyError("PDK_ROOT is not set")
@@ -270,7 +270,7 @@ def build(parts, only, write, studied):
         kits = only
     widths = {name: width(layout.cell(name), layout) for name in (*CELLS, *kits, FILL)}
 
-    pairs = pair_arrangements(layout, widths)
+    pairs = pair_arrangements(layout, widths, studied)
     kit_found, twins = kit_arrangements(layout, widths, kits, studied)
     end_found, end_twins = ends_arrangements(layout, widths, studied)
     grid(layout, twins + end_twins, grid(layout, end_found, grid(layout, kit_found, grid(layout, pairs, 0))))
@@ -476,7 +476,9 @@ def forbidden(arrangements, marked, widths, alike=None):
         if arrangement.family == "pair":
             rail, filled, lower, lower_flip, upper, upper_flip = arrangement.key
             if filled == "filled":
-                rules |= images((rail, lower, lower_flip, sites[lower], upper, upper_flip, sites[upper], arrangement.offset))
+                for mine in alike.get(lower, (lower,)):
+                    for other in alike.get(upper, (upper,)):
+                        rules |= images((rail, mine, lower_flip, sites[mine], other, upper_flip, sites[other], arrangement.offset))
             continue
         if arrangement.family == "ends":
             for mine in alike.get(arrangement.key[0], (arrangement.key[0],)):
@@ -575,8 +577,8 @@ def printout(arrangements, kits, widths, found, rules, marked, seconds, parts, c
              "finished row holds a fill cell on every free site."]
     shared = sorted({names for names in groups.values() if len(names) > 1})
     for names in shared:
-        lines.append(f"{', '.join(names[1:])} draw the same layers as {names[0]} (digests below), so the kit and")
-        lines.append(f"row-end families run on {names[0]} and its findings stand for all of them.")
+        lines.append(f"{', '.join(names[1:])} draw the same layers as {names[0]} (digests below), so every")
+        lines.append(f"family runs on {names[0]} and its findings stand for all of them.")
     if seconds is not None:
         lines.append(f"DRC: run_drc.py --mp=1 --run_mode=flat --no_density --no_beol on {parts} parts, {cores} at a time, {seconds / 60:.0f} min")
     lines.append(f"Every part's report holds {len(rules)} rule categories, among them {', '.join(NBULAY_RULES + NMOSI_RULES)}.")

@@ -14,7 +14,6 @@ import arrangements  # noqa: E402
 from arrangements import ArrangementError  # noqa: E402
 
 RULES = CASES / "arrangements_rules.txt"
-BLOCK_RULES = ROOT / "block" / "forbidden_arrangements.txt"
 SITE = 480
 HEIGHT = 3780
 WIDTHS = {"sdmlp_and2_1": 28, "sdmlp_xor2_1": 28, "sg13g2_dfrbp_1": 29, "sg13g2_buf_1": 4, "sg13g2_inv_1": 3}
@@ -63,6 +62,13 @@ def test_good_table_parses():
 def test_bad_table_fails(name, message):
     with pytest.raises(ArrangementError, match=re.escape(message)):
         arrangements.parse_table(CASES / name)
+
+
+def test_a_table_of_no_rules_forbids_nothing(tmp_path):
+    table = tmp_path / "rules.txt"
+    table.write_text("# nothing forbidden\nsite 480 3780\n")
+    assert (arrangements.parse_table(table).rules, arrangements.parse_table(table).endings) == ((), ())
+    assert arranged(cell("lower", "sdmlp_and2_1", 0, 50), cell("upper", "sdmlp_xor2_1", 1, 77), rules=table).forbidden() == []
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -185,6 +191,30 @@ def test_a_vss_rule_at_its_offset_only(offset):
 def test_a_row_rule_at_its_offset_only(gap, hit):
     found = forbidden(cell("buffer", "sg13g2_buf_1", 0, 50 - gap), cell("ours", "sdmlp_and2_1", 0, 50))
     assert found == ([("buffer", "ours", gap)] if hit else [])
+
+
+def empty_table(tmp_path):
+    table = tmp_path / "rules.txt"
+    table.write_text("site 480 3780\n")
+    return arrangements.parse_table(table)
+
+
+def test_check_of_an_empty_table_reads_every_cell_and_passes(tmp_path, capsys):
+    placement = arrangements.parse_placement(dump(cell("ours", "sdmlp_and2_1", 0, 50), cell("flop", "sg13g2_dfrbp_1", 1, 50)), "dump")
+    assert arrangements.check(empty_table(tmp_path), placement, "dump") == 0
+    assert "2 instances read, each placed one on a row in the row's orientation, and the table forbids nothing" in capsys.readouterr().out
+
+
+def test_check_of_an_empty_table_still_fails_a_cell_flipped_against_its_row(tmp_path):
+    placement = arrangements.parse_placement(dump(cell("flop", "sg13g2_dfrbp_1", 1, 50, orient="R0")), "dump")
+    with pytest.raises(ArrangementError, match="its rails do not meet the row's"):
+        arrangements.check(empty_table(tmp_path), placement, "dump")
+
+
+def test_check_without_an_instance_the_table_names_fails():
+    placement = arrangements.parse_placement(dump(cell("spare", "sg13g2_inv_1", 0, 50)), "dump")
+    with pytest.raises(ArrangementError, match="nothing to check"):
+        arrangements.check(arrangements.parse_table(RULES), placement, "dump")
 
 
 def test_a_cell_flipped_against_its_row_fails():
@@ -391,6 +421,7 @@ def run_hook(folder, design):
 read_def {{{design}}}
 write_db {{{folder / 'before.odb'}}}
 source {{{ROOT / 'block' / 'arrangements.tcl'}}}
+set arrangements::rules {{{RULES}}}
 arrangements::enforce {{{folder}}}
 filler_placement {{sg13g2_fill_1 sg13g2_fill_2}}
 write_db {{{folder / 'after.odb'}}}
@@ -404,17 +435,17 @@ arrangements::dump {{{folder / 'after.txt'}}}
 def test_hook_moves_and_fixes_a_forbidden_pair(tmp_path):
     done = run_hook(tmp_path, CASES / "arrangements_block.def")
     assert done.returncode == 0, done.stdout + done.stderr
-    assert "arrangements: 1 forbidden pairs found, 1 cells moved" in done.stdout
+    assert "arrangements: 2 forbidden pairs found, 2 cells moved" in done.stdout
 
-    before = check(tmp_path / "before.odb", rules=BLOCK_RULES)
+    before = check(tmp_path / "before.odb", rules=RULES)
     assert before.returncode == 1
     assert "VDD pair chain0_stage0 (sdmlp_and2_1 N) and chain0_stage1 (sdmlp_xor2_1 FS) at offset 27" in before.stderr
-    after = check(tmp_path / "after.odb", rules=BLOCK_RULES)
+    after = check(tmp_path / "after.odb", rules=RULES)
     assert after.returncode == 0, after.stderr
     assert "0 forbidden" in after.stdout
 
     placement = arrangements.read_placement(tmp_path / "after.txt")
-    result = arrangements.Arrangements(arrangements.parse_table(BLOCK_RULES), placement)
+    result = arrangements.Arrangements(arrangements.parse_table(RULES), placement)
     assert result.forbidden() == []
     status = {instance.name: instance.status for instance in placement.instances}
     assert status["chain0_stage0"] == status["chain0_stage1"] == "FIRM"

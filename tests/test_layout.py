@@ -8,23 +8,14 @@ import gdstk
 import pytest
 
 from bolanes import generate, netlist, place, schematic, tech
-from bolanes.cell import Cell
+from bolanes.cell import Cell, LayoutError
 from bolanes.router import BRANCH_REACH, TRUNK_HALF, Channel, RouteError
 from bolanes.tech import rule
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
-# Island geometry in nm, from the plan's section on the isolated PWell in a 3.78 um row.
-NBULAY_BOTTOM = 820
-NBULAY_SIDE = 900
-ISLAND = (2060, 2380)
-HOLE = (1670, 2770)
-BAND_BOTTOM = 2750
 ROW_HEIGHT = 3780
-
-# NBL.a, minimum nBuLay width, is not among the generator's rules.
-NBL_A = 1000
 
 
 @pytest.fixture(scope="module")
@@ -79,130 +70,74 @@ def distance_squared(a, b):
     return dx * dx + dy * dy
 
 
-def pnp_overlap(cell):
-    """Area of P+ Activ and of PMOS gates lying in NWell over nBuLay."""
-    p_active = both(layer(cell, "Activ"), layer(cell, "pSD"))
-    buried_well = both(layer(cell, "NWell"), layer(cell, "nBuLay"))
-    gates = both(layer(cell, "GatPoly"), p_active)
-    return area(both(p_active, buried_well)), area(both(gates, buried_well))
-
-
-def island_active(cell):
-    """Activ over nBuLay, apart from the tap strip under the VDD rail."""
+def n_active(cell):
+    """NMOS Activ: every Activ outside pSD but the VDD tap strip."""
     tap = (0, cell.height - tech.TAP_HALF, cell.width, cell.height + tech.TAP_HALF)
-    nbulay = layer(cell, "nBuLay")
-    return [box(rect) for rect in cell.shapes("Activ") if box(rect) != tap and area(both(polygons([box(rect)]), nbulay))]
-
-
-def hole(cell):
-    return grow(bounds(polygons(island_active(cell))), rule("nmosi.c"))
-
-
-# R1
-@pytest.mark.parametrize("name", schematic.CELLS)
-def test_no_p_active_in_nwell_over_nbulay(cells, name):
-    subcircuit, cell = cells[name]
-    assert pnp_overlap(cell) == (0, 0)
-
-    pmos = [device for device in subcircuit.devices if device.model == "sg13_lv_pmos"]
-    gates = both(layer(cell, "GatPoly"), both(layer(cell, "Activ"), layer(cell, "pSD")))
-    assert len(gates) == len(pmos)
-
-
-@pytest.mark.parametrize("name", schematic.CELLS)
-def test_only_the_ptap_is_p_active_over_nbulay(cells, name):
-    _, cell = cells[name]
-    buried = both(both(layer(cell, "Activ"), layer(cell, "pSD")), layer(cell, "nBuLay"))
-    assert len(buried) == 1
-    ptap = bounds(buried)
-    assert ptap in [box(rect) for rect in cell.shapes("Activ")]
-    assert area(buried) == (ptap[2] - ptap[0]) * (ptap[3] - ptap[1])
-    assert area(both(polygons([ptap]), layer(cell, "GatPoly"))) == 0
-    assert area(minus(polygons([ptap]), polygons([hole(cell)]))) == 0
-    assert area(both(polygons([ptap]), layer(cell, "NWell"))) == 0
-
-
-@pytest.mark.parametrize("offset, flagged", [(-5, True), (0, False)])
-def test_pnp_overlap_flags_a_pmos_5_nm_into_the_buried_well(offset, flagged):
-    cell = Cell("probe", width=4800)
-    cell.add("nBuLay", 0, 2000, 4800, 3780)
-    cell.add("NWell", 0, 1750, 4800, 4170)
-    cell.add("pSD", 900, 1000, 2000, 3000)
-    cell.add("Activ", 1000, 1500, 1900, 2000 - offset)
-    cell.add("GatPoly", 1400, 1320, 1530, 2180 - offset)
-    assert (pnp_overlap(cell)[0] > 0) == flagged
-    assert (pnp_overlap(cell)[1] > 0) == flagged
-
-
-# R2
-@pytest.mark.parametrize("name", schematic.CELLS)
-def test_island_inside_nbulay_and_its_ring(cells, name):
-    subcircuit, cell = cells[name]
-    island = island_active(cell)
-    nbulay = layer(cell, "nBuLay")
-    nwell = layer(cell, "NWell")
-
-    pass_gates = both(layer(cell, "GatPoly"), polygons(island))
-    assert len(pass_gates) == len([d for d in subcircuit.devices if d.name in ("XM1", "XM2", "XM7", "XM8")])
-    assert all(ISLAND[0] <= y0 and y1 <= ISLAND[1] for _, y0, _, y1 in island)
-    assert bounds(nbulay)[1] == NBULAY_BOTTOM
-    for rect in island:
-        assert area(minus(polygons([grow(rect, rule("nmosi.b"))]), nbulay)) == 0
-
-    ring_hole = hole(cell)
-    assert (ring_hole[1], ring_hole[3]) == HOLE
-    assert area(both(polygons([ring_hole]), nwell)) == 0
-    ring = minus(polygons([grow(ring_hole, rule("nmosi.d"))]), polygons([ring_hole]))
-    assert area(minus(ring, both(nwell, nbulay))) == 0
-
-
-@pytest.mark.parametrize("name", schematic.CELLS)
-def test_island_keeps_its_distance_from_the_side_edge(cells, name):
-    _, cell = cells[name]
-    below_row = polygons([(-cell.width, 0, 2 * cell.width, tech.ROW_NWELL_BOTTOM)])
-    below_band = polygons([(-cell.width, 0, 2 * cell.width, BAND_BOTTOM)])
-    assert bounds(both(layer(cell, "NWell"), below_row))[0] == NBULAY_SIDE
-    assert bounds(both(layer(cell, "nBuLay"), below_band))[0] == NBULAY_SIDE
-
-
-@pytest.mark.parametrize("name", schematic.CELLS)
-def test_nbulay_is_the_block_and_the_band(cells, name):
-    _, cell = cells[name]
-    nbulay = layer(cell, "nBuLay")
-    lower = both(nbulay, polygons([(-cell.width, 0, 2 * cell.width, BAND_BOTTOM)]))
-    block = bounds(lower)
-    assert area(lower) == (block[2] - block[0]) * (block[3] - block[1])
-
-    band = (0, BAND_BOTTOM, cell.width, ROW_HEIGHT)
-    expected = polygons([(block[0], block[1], block[2], ROW_HEIGHT), band])
-    assert area(gdstk.boolean(nbulay, expected, "xor")) == 0
-    assert band[3] - band[1] >= NBL_A
-
-
-@pytest.mark.parametrize("name", schematic.CELLS)
-def test_buffer_nmos_keep_nbl_e_from_nbulay(cells, name):
-    subcircuit, cell = cells[name]
-    nbulay = [box(rect) for rect in cell.shapes("nBuLay")]
     psd = layer(cell, "pSD")
-    buffers = [box(rect) for rect in cell.shapes("Activ")
-               if not area(both(polygons([box(rect)]), psd)) and not area(both(polygons([box(rect)]), polygons(nbulay)))]
-
-    gates = both(layer(cell, "GatPoly"), polygons(buffers))
-    assert len(gates) == len([d for d in subcircuit.devices if d.name.startswith("XN")])
-    assert min(distance_squared(a, b) for a in buffers for b in nbulay) >= rule("NBL.e") ** 2
+    return [box(rect) for rect in cell.shapes("Activ") if box(rect) != tap and not area(both(polygons([box(rect)]), psd))]
 
 
-@pytest.mark.parametrize("first, second, far", [
-    ((0, 0, 100, 100), (1100, 0, 1200, 100), True),
-    ((0, 0, 100, 100), (1095, 0, 1200, 100), False),
-    ((0, 1100, 100, 1200), (0, 0, 100, 100), True),
-    ((0, 1095, 100, 1200), (0, 0, 100, 100), False),
-    ((0, 0, 100, 100), (810, 810, 900, 900), True),
-    ((0, 0, 100, 100), (805, 805, 900, 900), False),
-])
-def test_distance_at_nbl_e(first, second, far):
-    assert (distance_squared(first, second) >= rule("NBL.e") ** 2) == far
-    assert distance_squared(second, first) == distance_squared(first, second)
+def p_gates(cell):
+    return both(layer(cell, "GatPoly"), both(layer(cell, "Activ"), layer(cell, "pSD")))
+
+
+def nmos_clear_of_nwell(cell):
+    """Least distance from an NMOS Activ's top to the NWell bottom, over all NMOS."""
+    bottom = bounds(layer(cell, "NWell"))[1]
+    return min(bottom - y1 for _, _, _, y1 in n_active(cell) if y1 > 0)
+
+
+def psd_enclosure_of_p_gates(cell):
+    """Least distance from a PMOS gate to the edge of pSD."""
+    psd = bounds(layer(cell, "pSD"))
+    edges = []
+    for gate in p_gates(cell):
+        (x0, y0), (x1, y1) = gate.bounding_box()
+        edges += [y0 - psd[1], psd[3] - y1]
+    return round(min(edges))
+
+
+@pytest.mark.parametrize("name", schematic.CELLS)
+def test_wells_and_implants_follow_the_kit_row(cells, name):
+    _, cell = cells[name]
+    well_top = ROW_HEIGHT + tech.TAP_HALF + rule("NW.e")
+    assert [box(rect) for rect in cell.shapes("NWell")] == [(-tech.EDGE_NWELL, tech.ROW_NWELL_BOTTOM, cell.width + tech.EDGE_NWELL, well_top)]
+    assert (-tech.EDGE_PSD, tech.ROW_PSD_BOTTOM, cell.width + tech.EDGE_PSD, tech.ROW_PSD_TOP) in [box(rect) for rect in cell.shapes("pSD")]
+    assert cell.shapes("nBuLay") == []
+
+
+@pytest.mark.parametrize("name", schematic.CELLS)
+def test_nmos_row_below_the_well_and_pmos_row_inside_it(cells, name):
+    subcircuit, cell = cells[name]
+    assert nmos_clear_of_nwell(cell) >= rule("NW.c")
+    nmos_gates = both(layer(cell, "GatPoly"), polygons(n_active(cell)))
+    assert len(nmos_gates) == len([d for d in subcircuit.devices if d.model == "sg13_lv_nmos"])
+    assert len(p_gates(cell)) == len([d for d in subcircuit.devices if d.model == "sg13_lv_pmos"])
+    assert psd_enclosure_of_p_gates(cell) >= rule("pSD.i")
+    assert area(minus(p_gates(cell), layer(cell, "NWell"))) == 0
+
+
+@pytest.mark.parametrize("lift, clear", [(0, True), (5, False)])
+def test_nmos_clearance_fails_5_nm_past_nw_c(lift, clear):
+    cell = Cell("probe", width=4800)
+    cell.add("NWell", 0, 1750, 4800, 4170)
+    cell.add("Activ", 1000, 480, 1900, 1750 - rule("NW.c") + lift)
+    assert (nmos_clear_of_nwell(cell) >= rule("NW.c")) == clear
+
+
+@pytest.mark.parametrize("lift, clear", [(0, True), (5, False)])
+def test_psd_enclosure_fails_5_nm_past_psd_i(lift, clear):
+    cell = Cell("probe", width=4800)
+    cell.add("pSD", 0, 1760, 4800, 3600)
+    cell.add("Activ", 1000, 2800, 1900, 3600 - rule("pSD.i") + lift)
+    cell.add("GatPoly", 1400, 2620, 1530, 3600 - rule("pSD.i") + lift + rule("Gat.c"))
+    assert (psd_enclosure_of_p_gates(cell) >= rule("pSD.i")) == clear
+
+
+def test_a_pass_network_off_the_substrate_is_refused():
+    subcircuit = netlist.read(CASES / "layout_pass_on_vbn.spice")
+    with pytest.raises(LayoutError, match="puts them on the substrate"):
+        place.sdmlp(subcircuit)
 
 
 @pytest.mark.parametrize("name", schematic.CELLS)
@@ -350,7 +285,7 @@ def test_missing_schematic_exits_1(tmp_path, make_folder):
 @pytest.mark.parametrize("case, message", [
     ("layout_wrong_kit.spice", "device XM1 has unknown model nokit_nmos"),
     ("layout_missing_pass.spice", "the SDMLp floorplan needs devices XM8"),
-    ("layout_wide_pass.spice", "pass NMOS 330 nm wide do not fit the island strip"),
+    ("layout_wide_pass.spice", "pass NMOS 965 nm wide reach within NW.c of the row's NWell"),
 ])
 def test_bad_schematic_exits_1(tmp_path, case, message):
     run = generate_cli("--out", tmp_path / "build", "--cells", schematic_folder(tmp_path, case), "sdmlp_and2_1")

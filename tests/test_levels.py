@@ -7,7 +7,7 @@ import sys
 
 import pytest
 
-from bolanes import levels
+from bolanes import levels, schematic
 from bolanes.levels import BenchError, Level
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -81,7 +81,7 @@ def test_every_ordered_pair_is_visited(count):
     assert set(zip(sequence, sequence[1:])) == {(a, b) for a in range(count) for b in range(count)}
 
 
-@pytest.mark.parametrize("function", ["and2", "xor2"])
+@pytest.mark.parametrize("function", ["and2", "or2", "xor2", "mux2"])
 def test_each_rail_is_read_after_both_values(function):
     _, outputs = levels.evaluations(function)
     read = {(rail, side, history) for _, rail, side, history, *_ in levels.readings(outputs)}
@@ -270,3 +270,12 @@ def test_inverter_points_agree_with_a_plain_deck(tmp_path, monkeypatch):
     same = [Level(rail, side, history, 1.034 if side == "high" else 0.518) for rail in ("x", "xn") for side in ("high", "low") for history in (0, 1)]
     by_hand = 1000 * min(plain["vil"] - 0.518, 1.034 - plain["vih"])
     assert levels.figures(same, points)["margin_mv"] == pytest.approx(by_hand, abs=5)
+
+
+@pytest.mark.parametrize("function", sorted(schematic.TABLE_I))
+def test_bench_functions_match_the_table_i_wiring(function):
+    wiring = schematic.TABLE_I[function]
+    for value in levels.evaluations(function)[0]:
+        rails = {name: value[name] for name in value} | {f"{name}_N": 1 - value[name] for name in value}
+        multiplexer = rails[wiring["ip1"]] if rails[wiring["s"]] else rails[wiring["ip2"]]
+        assert levels.FUNCTIONS[function](value) == multiplexer

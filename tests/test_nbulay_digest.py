@@ -67,8 +67,13 @@ def test_a_five_nanometre_shift_changes_the_digest(tmp_path):
 
 
 def test_a_missing_layer_fails(tmp_path):
-    with pytest.raises(digest.DigestError, match="nothing on nBuLay"):
-        write(tmp_path / "no_nbulay.gds", BASE[:3])
+    with pytest.raises(digest.DigestError, match="nothing on pSD"):
+        write(tmp_path / "no_psd.gds", BASE[:2] + BASE[3:])
+
+
+def test_a_cell_without_nbulay_has_the_empty_digest(tmp_path):
+    found = write(tmp_path / "no_nbulay.gds", BASE[:3])
+    assert found["nBuLay"] == found["nBuLay:block"] == digest.layer_digest([])
 
 
 def test_a_block_layer_that_the_deck_subtracts_changes_the_digest(tmp_path):

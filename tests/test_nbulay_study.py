@@ -142,6 +142,19 @@ def test_row_end_markers_stand_for_every_alike_cell():
     assert "\nEND VDD sdmlp_xor2_1 FN left -1\n" in study.table_text(rules)
 
 
+def test_pair_markers_stand_for_every_alike_pair():
+    arrangements = [Arrangement("pair", ("VDD", "filled", "sdmlp_and2_1", "N", "sdmlp_and2_1", "FS"), 27, "pair"),
+                    Arrangement("pair", ("VDD", "bare", "sdmlp_and2_1", "N", "sdmlp_and2_1", "FS"), 20, "bare")]
+    marked = {0: [("nmosi.d", BOX, None)], 1: [("NBL.b", BOX, None)]}
+    rules = study.forbidden(arrangements, marked, dict(WIDTHS, sdmlp_or2_1=28 * SITE),
+                            {"sdmlp_and2_1": ("sdmlp_and2_1", "sdmlp_or2_1")})
+    for lower in ("sdmlp_and2_1", "sdmlp_or2_1"):
+        for upper in ("sdmlp_and2_1", "sdmlp_or2_1"):
+            assert ("VDD", lower, "N", 28, upper, "FS", 28, 27) in rules
+            assert ("VDD", lower, "FN", 28, upper, "S", 28, -27) in rules
+    assert not any(rule[-1] == 20 for rule in rules)
+
+
 def test_cells_with_equal_digests_are_studied_once():
     lines = ["digest a NWell 1 nBuLay 2", "digest b NWell 1 nBuLay 2", "digest c NWell 9 nBuLay 2", "source kit 5"]
     groups, studied = study.alike(lines)
@@ -155,14 +168,14 @@ def test_table_text_groups_offsets():
     assert f"\nsite {SITE} {ROW}\n" in text
 
 
-def test_committed_table_reads_and_forbids_the_one_site_overlap():
+def test_committed_table_reads_and_forbids_nothing_of_the_plain_cells():
     import sys
     sys.path.insert(0, str(study.ROOT / "block"))
     import arrangements
 
     table = arrangements.parse_table(study.TABLE)
-    pairs = [rule for rule in table.rules if rule.lower.startswith("sdmlp_") and rule.upper.startswith("sdmlp_")]
-    assert pairs and all(rule.offsets == {-27, 27} for rule in pairs)
+    named = {rule.lower for rule in table.rules} | {rule.upper for rule in table.rules} | {end.master for end in table.endings}
+    assert not named & set(study.CELLS)
 
 
 @pytest.mark.parametrize("count", [0, 2])
@@ -187,8 +200,6 @@ def test_without_klayout_the_study_stops(monkeypatch):
         study.klayout()
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: with every flagged kit cell in library.abuts, signoff's abutment "
-                   "array lays forbidden arrangements and fails (doc/design.rst, Forbidden arrangements)")
 def test_library_abuts_names_every_kit_cell_the_study_flags():
     import sys
     import tomllib

@@ -39,6 +39,20 @@ EXPECTED_NETS = {
         "B": pins("XM1.gate XM2.drain XM7.gate XM3.gate XM9.gate"),
         "B_N": pins("XM2.gate XM8.drain XM8.gate XM4.gate XM10.gate"),
     },
+    "sdmlp_or2_1": BUFFERS | {
+        "A": pins("XM2.drain"),
+        "A_N": pins("XM8.drain"),
+        "B": pins("XM1.drain XM1.gate XM7.gate XM3.gate XM9.gate"),
+        "B_N": pins("XM2.gate XM7.drain XM8.gate XM4.gate XM10.gate"),
+    },
+    "sdmlp_mux2_1": BUFFERS | {
+        "A": pins("XM1.drain"),
+        "A_N": pins("XM7.drain"),
+        "B": pins("XM2.drain"),
+        "B_N": pins("XM8.drain"),
+        "S": pins("XM1.gate XM7.gate XM3.gate XM9.gate"),
+        "S_N": pins("XM2.gate XM8.gate XM4.gate XM10.gate"),
+    },
     "sdmlp_xor2_1": BUFFERS | {
         "A": pins("XM2.drain XM7.drain"),
         "A_N": pins("XM1.drain XM8.drain"),
@@ -94,7 +108,8 @@ def test_cell_schematic_reads_back(cell):
     circuit = netlist.read(ROOT / "cells" / f"{cell}.spice", required_ports=SUPPLIES)
 
     assert circuit.name == cell
-    assert circuit.ports == ["A", "A_N", "B", "B_N", "Y", "Y_N", "VDD", "VSS"]
+    selects = ["S", "S_N"] if cell == "sdmlp_mux2_1" else []
+    assert circuit.ports == ["A", "A_N", "B", "B_N", *selects, "Y", "Y_N", "VDD", "VSS"]
     assert len(circuit.devices) == 16
     assert {net: set(found) for net, found in circuit.nets.items()} == EXPECTED_NETS[cell]
     for device in circuit.devices:

@@ -113,3 +113,10 @@ def test_a_garbled_capacitor_fails(name, message):
 def test_a_missing_pair_net_fails():
     with pytest.raises(capacitance.StudyError, match="no net Y, Y_N"):
         capacitance.differences(caps("review_caps.spice"), (("Y", "Y_N"),))
+
+
+def test_the_select_pair_is_compared_where_the_schematic_has_one():
+    assert ("S", "S_N") in capacitance.pairs("sdmlp_mux2_1")
+    assert ("S", "S_N") not in capacitance.pairs("sdmlp_and2_1")
+    with pytest.raises(capacitance.StudyError, match="no net S, S_N"):
+        capacitance.differences(caps("review_caps.spice"), capacitance.pairs("sdmlp_mux2_1")[-1:])

@@ -11,8 +11,13 @@ from bolanes import schematic, views
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-WIDTHS = {"sdmlp_and2_1": 12.96, "sdmlp_xor2_1": 13.44}
-TEXTBOOK = {"sdmlp_and2_1": lambda a, b: a & b, "sdmlp_xor2_1": lambda a, b: a ^ b}
+WIDTHS = {"sdmlp_and2_1": 12.96, "sdmlp_or2_1": 13.92, "sdmlp_xor2_1": 13.44, "sdmlp_mux2_1": 14.40}
+TEXTBOOK = {
+    "sdmlp_and2_1": ("A", "B", lambda value: value["A"] & value["B"]),
+    "sdmlp_or2_1": ("A", "B", lambda value: value["A"] | value["B"]),
+    "sdmlp_xor2_1": ("A", "B", lambda value: value["A"] ^ value["B"]),
+    "sdmlp_mux2_1": ("A", "B", "S", lambda value: value["A"] if value["S"] else value["B"]),
+}
 
 
 def tool(name):
@@ -37,14 +42,15 @@ def built(tmp_path_factory):
     return work / "build"
 
 
-def simulate(sources, cell, vectors, folder):
-    """Levels of (Y, Y_N) after each (A, A_N, B, B_N) vector, from Icarus Verilog."""
-    steps = [f"{{A, A_N, B, B_N}} = 4'b{''.join(map(str, vector))}; #1 $display(\"LEVELS %b%b\", Y, Y_N);" for vector in vectors]
+def simulate(sources, cell, inputs, vectors, folder):
+    """Levels of (Y, Y_N) after each vector of values on the inputs, from Icarus Verilog."""
+    width = len(inputs)
+    steps = [f"{{{', '.join(inputs)}}} = {width}'b{''.join(map(str, vector))}; #1 $display(\"LEVELS %b%b\", Y, Y_N);" for vector in vectors]
     bench = folder / "bench.v"
     bench.write_text("\n".join([
         "module bench;",
-        "reg A, A_N, B, B_N; wire Y, Y_N;",
-        f"{cell} dut(.A(A), .A_N(A_N), .B(B), .B_N(B_N), .Y(Y), .Y_N(Y_N));",
+        f"reg {', '.join(inputs)}; wire Y, Y_N;",
+        f"{cell} dut({', '.join(f'.{name}({name})' for name in inputs)}, .Y(Y), .Y_N(Y_N));",
         "initial begin", *steps, "$finish; end",
         "endmodule", "",
     ]))
@@ -63,10 +69,12 @@ def test_function_on_legal_states(built, tmp_path, source, cell):
         model = tmp_path / "liberty.v"
         subprocess.run([tool("yosys"), "-q", "-p", f"read_liberty {built / 'lib' / 'bolanes_tt.lib'}; write_verilog -noattr {model}"], check=True)
 
-    states = list(itertools.product((0, 1), repeat=2))
-    vectors = [(a, 1 - a, b, 1 - b) for a, b in states] + [(0, 0, 0, 0)]
-    wanted = [(TEXTBOOK[cell](a, b), 1 - TEXTBOOK[cell](a, b)) for a, b in states] + [(0, 0)]
-    assert simulate([model], cell, vectors, tmp_path) == wanted
+    *names, function = TEXTBOOK[cell]
+    inputs = [port for name in names for port in (name, f"{name}_N")]
+    states = [dict(zip(names, values)) for values in itertools.product((0, 1), repeat=len(names))]
+    vectors = [[bit for name in names for bit in (state[name], 1 - state[name])] for state in states] + [[0] * len(inputs)]
+    wanted = [(function(state), 1 - function(state)) for state in states] + [(0, 0)]
+    assert simulate([model], cell, inputs, vectors, tmp_path) == wanted
 
 
 def test_verilog_ports_follow_schematic_without_supplies(built):
@@ -117,4 +125,4 @@ def test_cli_rejects(tmp_path, case, cells, message):
 def test_libraries_read_in_yosys(built, corner):
     run = subprocess.run([tool("yosys"), "-p", f"read_liberty -lib {built / 'lib' / f'bolanes_{corner}.lib'}"], capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
-    assert "Imported 2 cell types" in run.stdout
+    assert "Imported 4 cell types" in run.stdout

@@ -8,7 +8,7 @@ family is the secure differential multiplexer logic cell (SDMLp), which we compa
 wave dynamic differential logic (WDDL) and with the nearest sg13g2_stdcell cells, so the
 measurement benches are as much a part of the library as the layouts.
 
-Today the library holds sdmlp_and2_1 and sdmlp_xor2_1. `doc/design.rst` describes the
+Today the library holds sdmlp_and2_1, sdmlp_or2_1, sdmlp_xor2_1 and sdmlp_mux2_1. `doc/design.rst` describes the
 cells, their floorplan and the corners, and `doc/design_review.rst` tracks the findings of
 the plan's reviews.
 
@@ -79,30 +79,16 @@ Metal2 on a rail up to 0.48 um wide. Metal2 followpins wider than that meet our 
 PDN-0185), so a small design sets `DIE_AREA` and `CORE_AREA` as `block/config.mk` does,
 which is a complete example.
 
-Three things a user must know today. The Liberty files have functions, pins and areas but
-no timing arcs yet, so static timing sees no delay through our cells. The return to the
-spacer is never timed by STA, and a block budgets it from the benches' spacer figure. And
-our cells cannot go everywhere a kit cell can. `block/forbidden_arrangements.txt` lists
-what breaks the kit's deck (doc/design.rst, Forbidden arrangements): two of our cells in
-rows that share VDD and overlap by exactly one site, eight kit flip-flops, the latch
-sg13g2_dlhrq_1 and the clock gate sg13g2_lgcp_1 in the row above one of ours at some
-offsets, and a row above one of ours that ends right at its edge, as rows cut for a macro
-do. The flow does not avoid them by itself, so a design sets the hook that `block/config.mk`
-sets, which moves a cell out of any listed pair after detailed placement and fixes the
-cells the table names, and checks its final database. A design with a hook of its own
-sources `block/arrangements.tcl` from it and calls `arrangements::enforce` with a folder
-for its files. Timing repair may swap a flagged flip-flop for another drive in place,
-whose forbidden offsets differ, so list the other drives in `DONT_USE_CELLS`. Both the hook
-and the check read every LEF of ours that the table names, so add all of them. The
-check knows only what the study laid, so run the kit's DRC on the final GDS as well.
+Two things a user must know today. The Liberty files have functions, pins and areas but
+no timing arcs yet, so static timing sees no delay through our cells. And the return to
+the spacer is never timed by STA, so a block budgets it from the benches' spacer figure.
 
-```make
-export POST_DETAIL_PLACE_TCL = $(BOLANES)/block/arrangements.tcl
-```
-
-```sh
-python3 $BOLANES/block/arrangements.py check --rules $BOLANES/block/forbidden_arrangements.txt --odb 6_final.odb
-```
+Our cells draw the kit's wells and implants and no buried layer, so a placer may put them
+beside any kit cell at any offset and flip. The nBuLay study, `studies/nbulay_offsets.txt`,
+laid them against every row cell of the kit and found nothing of ours.
+`block/forbidden_arrangements.txt`, which it writes, is therefore empty, and the block's
+placement hook and final check have nothing to act on. The block still runs both, so that
+a later cell with a placement rule is kept to it.
 
 ## Tools
 
