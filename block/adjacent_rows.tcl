@@ -3,8 +3,8 @@
 # The sixth cell sits under the platform grid's VDD stripe, which crosses the core at
 # x = 70.46 to 72.66 um, so that a grid via stack lands on the rail beside its second VDD
 # strap, and a kit flip-flop in the row above overlaps its left five sites.
-# The last three meet across VDD overlapping by one site, to either side, the closest
-# that two cells in rows sharing a rail can come.
+# The last three meet across VDD overlapping by a single site, to either side, which is
+# what broke the kit's deck when the pass network sat in an isolated PWell.
 set placements {
   {chain1_stage0 4  8 0}
   {chain1_stage1 5  8 0}

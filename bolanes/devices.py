@@ -1,4 +1,4 @@
-"""Drawing primitives: MOS strips, contacts, vias, wells and the isolated island."""
+"""Drawing primitives: MOS strips, contacts, vias and straps to the rails."""
 
 from dataclasses import dataclass
 
@@ -126,20 +126,6 @@ def metal2(cell, x, y0, y1, net):
     low, high = metal2_extent(y0, y1)
     half = rule("Mn.a") // 2
     cell.add("Metal2", x - half, low, x + half, high, net)
-
-
-def vdd_drop(cell, x, y_pad, y_via):
-    """Metal2 from a S/D pad up to a Via1 at y_via, and a Metal1 tab from that via to the VDD rail.
-
-    The via stays on a channel track rather than beside the rail, because a power grid
-    drops its via stacks onto the rails at any x, before our cells are placed, and our
-    cut and Metal2 must clear them wherever they land.
-    """
-    wide = VIA // 2 + rule("V1.c1")
-    cell.add("Metal1", x - wide, y_via - VIA // 2 - rule("V1.c"), x + wide, cell.height, "VDD")
-    via1(cell, x, y_via, "VDD", pad=False)
-    via1(cell, x, y_pad, "VDD")
-    metal2(cell, x, y_pad, y_via, "VDD")
 
 
 def rail_strap(cell, x, y, net, to_top):

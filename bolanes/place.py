@@ -102,6 +102,9 @@ def _route(cell, name, terminals, places):
         channel = Channel("channel", TRACKS)
         for terminal in terminals:
             channel.connect(*terminal)
+        reach = devices.VIA // 2 + rule("V1.c")
+        if any(not channel.nets[pin].span[0] + reach <= x <= channel.nets[pin].span[1] - reach for pin, x, _ in choice):
+            continue
         for pin, x, gap in choice:
             channel.restrict(below[x], TRACKS[:gap])
             channel.restrict(pin, TRACKS[gap + 1:])
@@ -220,9 +223,15 @@ def sdmlp(subcircuit):
 
     # Metal2 stubs of the pins that reach only gates, for a router's Via2
     for net, x, y in stubs:
-        devices.via1(cell, x, y, net, pad=False)
         low, _ = devices.metal2_extent(y, y)
-        cell.add("Metal2", x - rule("Mn.a") // 2, low, x + rule("Mn.a") // 2, STUB_TOP, net)
+        half = rule("Mn.a") // 2
+        near = [rect.net for rect in cell.shapes("Metal2") if rect.net != net
+                and rect.x0 - rule("Mn.b") < x + half and x - half < rect.x1 + rule("Mn.b")
+                and rect.y0 - rule("Mn.b") < STUB_TOP and low < rect.y1 + rule("Mn.b")]
+        if near:
+            raise LayoutError(f"{subcircuit.name}: the Metal2 stub of {net} at x = {x} nm comes within Mn.b of {', '.join(sorted(set(near)))}")
+        devices.via1(cell, x, y, net, pad=False)
+        cell.add("Metal2", x - half, low, x + half, STUB_TOP, net)
 
     # pins
     for net in subcircuit.ports:

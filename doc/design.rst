@@ -95,8 +95,9 @@ Pins
      - supply
      - Metal1 rails, 0.44 um wide on the horizontal edges, shared with the kit cells
 
-The input pins are Metal1 trunks on the channel tracks, at least 0.6 um long, and the
-outputs are Metal2 straps that join the drain pads of the second inverter. Each pin in the
+The input pins are Metal1 trunks on the channel tracks, at least 0.6 um long, with a
+Metal2 stub on those that reach only gates, and the outputs are Metal2 straps that join the
+drain pads of the second inverter. Each pin in the
 LEF carries all of its net's Metal1, Via1 and Metal2, because a router needs both. Our
 Metal2 straps sit over most of the Metal1, and listed as obstructions they would leave the
 router no room for a via of its own. Without the cuts in the LEF, the router drops a Via1
@@ -159,8 +160,9 @@ placement. That island cannot coexist with the kit's rows. Two such cells one si
 across VDD break nmosi.d in any floorplan, and ten kit flip-flops and latches in the row
 above break NBL.b (Forbidden arrangements, below). The island only matters where its
 PWell is biased apart from VSS, so the plain cells now sit on the substrate like every
-kit cell, and the island comes back for the `_bb` cells alone. The cell also shrank from
-28 to 15 sites.
+kit cell, and the island comes back for the `_bb` cells alone. A `_bb` cell will then
+differ from its plain cell in floorplan as well as bias, so the study benches run it at
+VBN = 0 V too, which separates the two. The cell also shrank from 28 to 15 sites.
 
 Forbidden arrangements
 ----------------------
@@ -218,15 +220,16 @@ clear of any stack at any x, as the kit's cells do by having no Via1 or Metal2 n
      - 0.315 um, a cut row on the centre line plus V1.b
      - V1.b
    * - Metal2
-     - 0.43 um, a pad as tall as the 0.44 um rail plus Mn.b
+     - 0.45 um, a Metal2 followpin up to 0.48 um wide plus Mn.b
      - Mn.b
 
 The buffers reach the rails as kit cells do, with a Metal1 strap from each source pad
 straight to its rail, and no cut at all. The pre-discharge pairs sit in the PMOS row but
 end on VSS, so their source pad drops a Metal2 strap between the pass strips to a tie on
 the NMOS row, and a Metal1 finger runs from the tie to the VSS rail. Its two Via1 sit at
-y = 0.64 and 3.05 and its Metal2 runs from 0.495 to 3.195, inside both limits.
-tests/test_layout.py holds both distances for every generated cell.
+y = 0.64 and 3.05 and its Metal2 runs from 0.495 to 3.195, inside both limits. The Metal2
+stubs of the gate-only pins (Pin access, below) stop at 3.30, 0.48 um from the VDD rail's
+centre line. tests/test_layout.py holds both distances for every generated cell.
 
 Wiring
 ------
@@ -251,28 +254,28 @@ rows, and every net but the outputs and the supplies meets there.
      - B, Z, Z_N
      - B_N, Z, Z_N
      - A, X_N, Z
-     - S_N, Z, Z_N
+     - A, A_N, B_N, Z
    * - 1.47
      - A_N, X
      - X, X_N
      - A_N, X, Z_N
-     - A_N, B_N, X
+     - X, X_N
    * - 1.86
      - B_N
      - A, A_N, B
      - B_N
-     - B, S
+     - B, S, Z_N
    * - 2.25
      - A, X_N
      -
      - B
-     - A, X_N
+     - S_N
 
 The track pitch is 0.39 um. Four tracks is all the room between the rows, because pSD.i
 holds the PMOS top to 3.30 under the kit's pSD edge and M1.b keeps each outer track from
 the pads of its row. The outputs need no trunk, because a Metal2 strap joins their drain
-pads. The X and X_N trunks are each 1.81 um long, since the two halves of the cell mirror
-each other, but they sit on different tracks with different neighbours. Pair matching of
+pads. The X and X_N trunks are each 1.55 um long, since the two halves of the cell mirror
+each other, but they may sit on different tracks with different neighbours. Pair matching of
 X with X_N and Y with Y_N comes with a later issue.
 
 Corners
@@ -346,27 +349,27 @@ INV1's points, and the specification asks for at least 40 mV.
      - 0.585, 0.767
    * - sdmlp_xor2_1
      - tt
-     - 102.8
-     - 102.8, 163.0
-     - 1.012, 0.534
+     - 100.9
+     - 100.9, 161.8
+     - 1.011, 0.535
      - 0.637, 0.849
    * - sdmlp_xor2_1
      - ss
-     - 62.0
-     - 62.0, 99.2
-     - 0.867, 0.521
+     - 59.6
+     - 59.6, 97.7
+     - 0.865, 0.522
      - 0.585, 0.767
    * - sdmlp_mux2_1
      - tt
      - 104.0
-     - 104.0, 162.6
+     - 104.0, 163.4
      - 1.012, 0.533
      - 0.637, 0.849
    * - sdmlp_mux2_1
      - ss
-     - 66.9
-     - 66.9, 99.4
-     - 0.867, 0.518
+     - 63.5
+     - 63.5, 100.3
+     - 0.867, 0.520
      - 0.585, 0.767
 
 These come from `signoff sim signoff/bolanes.toml CELL --corner CORNER` on the extracted
@@ -374,8 +377,8 @@ netlists of this commit, the runs that `make` repeats.
 
 The low side sets the margin everywhere. After a 1 the pre-discharge pair leaves X near
 0.53 V at tt, where INV1 starts to switch at 0.64 V. The plan's schematic study gave 119 mV
-and 87 mV on the low side, and the extracted cells come out 11 to 16 mV under it at tt and
-16 to 25 mV under it at ss.
+and 87 mV on the low side, and the extracted cells come out 11 to 18 mV under it at tt and
+16 to 27 mV under it at ss.
 
 Routed block
 ------------

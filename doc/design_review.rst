@@ -5,7 +5,7 @@ The plan's review gave ten findings, R1 to R10, a review of the revised order ga
 R15, and a later reading of the plan and the specification gave five more cases. A review
 of the change that made pins reachable and added the routed block gave C1 to C8, and a review
 of the change that enforces the forbidden arrangements gave D1 to D11. Reviews of OR2, MUX2
-and the faults gave E1 to E7, and of the floorplan on the substrate F1 onwards. This page carries every
+and the faults gave E1 to E7, and of the floorplan on the substrate F1 to F8. This page carries every
 one of them, what we did about it, and the test or signoff item that covers it. A finding whose part is not built yet says
 which step of the plan's order of work brings it.
 
@@ -412,6 +412,86 @@ pin-access check and probes in a copy, but not `make block`, the nBuLay study or
        netlist that lost S would drop the pair in silence.
      - The pairs come from the schematic's ports.
      - tests/test_review_cases.py
+
+Findings of the review of the floorplan on the substrate
+--------------------------------------------------------
+
+A second reviewer, who had no part in the change, read the field's requirements, the issue,
+the plan's sections on the SDMLp cell and the isolated PWell, and a copy of the change
+taken while its studies and documents were still being redone. The reviewer ran drc, lvs,
+lef, original, logic, abutment, arcs and liberty, the unit tests, the pin-access check,
+OpenROAD's own pin access on 3,248 placed instances of our cells and ten kit cells at every
+phase and flip (no pin without an access point), the nBuLay study on fourteen kit cells
+(nothing of ours), and one levels bench. `make block`, a whole `signoff run` and the full
+study were not run by the reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix, or why none
+     - covered by
+   * - F1
+     - high
+     - The arcs capacitance items of OR2 and MUX2 have no pending row.
+     - The same as E2.
+     - signoff/pending
+   * - F2
+     - high
+     - The unit tests fail: the abutment list's expected failure now passes, and the study's
+       printout still holds the island's digests.
+     - The expected failure is gone, and the study ran again on the cells of this change.
+     - tests/test_nbulay_study.py, tests/test_nbulay_digest.py
+   * - F3
+     - medium
+     - block/forbidden_arrangements.txt still held the island's rules, and the block acted on
+       them.
+     - The table is the study's of this change and holds no rule. The check on the final
+       database passes a table with no rule after it has placed every instance on a row in
+       the row's orientation, and still fails when a table with rules meets a database
+       without their masters.
+     - tests/test_arrangements.py, `make block`
+   * - F4
+     - medium
+     - doc/design.rst gave the island's widths, channels, arrangements and block figures.
+     - Rewritten from the runs of this change, with the Metal2 stubs in Pin access and the
+       tracks of all four cells in Wiring.
+     - doc/design.rst
+   * - F5
+     - medium
+     - The plan gives the plain cells the island so that a `_bb` cell differs from its plain
+       cell in bias alone. Now they differ in floorplan too, and the `_bb` cells bring back
+       the arrangements that no island floorplan clears.
+     - A decision we take, and record here and in doc/design.rst (Floorplan). A plain cell
+       that breaks the kit's deck beside ten kit cells is no use to a designer, and the
+       island only matters where its PWell is biased. The `_bb` cells will be measured at
+       VBN = 0 V as well (plan step 5), which separates the floorplan's share from the
+       bias's. Their placement is the open question of plan step 4, and the placement hook
+       and final check stay in the block for it.
+     - open: brief:cell rows of the `_bb` cells in signoff/pending
+   * - F6
+     - low
+     - block/pair_capacitance.txt did not come from the tree under review.
+     - It comes from the `make block` of this change, and its input digest matches.
+     - `make block`
+   * - F7
+     - low
+     - devices.vdd_drop lost its last caller, and some text was stale, among it a power
+       grid clearance of 0.43 um in doc/design.rst against the 0.45 um the tests hold.
+     - vdd_drop is gone, and the text now says 0.45 um, a Metal2 followpin up to 0.48 um wide
+       plus Mn.b.
+     - tests/test_layout.py
+   * - F8
+     - low
+     - The generator drew the Metal2 stubs without checking that each lands on its pin's
+       trunk and clear of other Metal2.
+     - A stub column outside its pin's trunk is never chosen, and a stub within Mn.b of
+       another net's Metal2 stops the generator with an error.
+     - tests/test_layout.py (the column off the trunk); the Mn.b stop has no test of its
+       own, since no cell of ours reaches it
 
 Cases from a second review of the plan
 --------------------------------------

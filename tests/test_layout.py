@@ -177,6 +177,71 @@ def test_overlapping_nets_take_different_tracks():
     assert tracks == {"P": 1000, "Q": 2000}
 
 
+def restricted(restrictions, *terminals, tracks=(1000, 2000)):
+    cell = Cell("channel", width=8000)
+    channel = Channel("test", list(tracks))
+    for terminal in terminals:
+        channel.connect(*terminal)
+    for net, allowed in restrictions:
+        channel.restrict(net, allowed)
+    channel.route(cell)
+    return {name: net.track for name, net in channel.nets.items()}
+
+
+def test_a_restricted_net_skips_the_tracks_it_may_not_take():
+    assert restricted([], ("P", 1000, 2600, "m2"))["P"] == 1000
+    assert restricted([("P", [2000])], ("P", 1000, 2600, "m2"))["P"] == 2000
+
+
+def test_restrictions_keep_the_tracks_both_allow():
+    with pytest.raises(RouteError, match="no track left for P"):
+        restricted([("P", [1000]), ("P", [2000])], ("P", 1000, 2600, "m2"))
+    assert restricted([("P", [1000, 2000]), ("P", [2000])], ("P", 1000, 2600, "m2"))["P"] == 2000
+
+
+@pytest.mark.parametrize("net, allowed, message", [("Q", [1000], "no net Q to restrict"), ("P", [1500], r"P restricted to \[1500\]")])
+def test_a_restriction_to_an_unknown_net_or_track_raises(net, allowed, message):
+    with pytest.raises(RouteError, match=message):
+        restricted([(net, allowed)], ("P", 1000, 2600, "m2"))
+
+
+def trunk_track(cell, net):
+    tracks = {(rect.y0 + rect.y1) // 2 for rect in cell.shapes("Metal1", net) if rect.y1 - rect.y0 == 2 * TRUNK_HALF}
+    assert len(tracks) == 1, f"{net} has trunks on {sorted(tracks)}"
+    return tracks.pop()
+
+
+@pytest.mark.parametrize("name, pins", [("sdmlp_xor2_1", ("B", "B_N")), ("sdmlp_mux2_1", ("S", "S_N"))])
+def test_gate_only_pins_get_a_stub_two_tracks_over_the_branch_below(cells, name, pins):
+    _, cell = cells[name]
+    for pin in pins:
+        stubs = [rect for rect in cell.shapes("Metal2", pin) if rect.y1 == place.STUB_TOP]
+        assert len(stubs) == 1, f"{pin} has {len(stubs)} stubs"
+        x = (stubs[0].x0 + stubs[0].x1) // 2
+        below = {rect.net for rect in cell.shapes("Metal2") if rect.net != pin and rect.x0 < x < rect.x1}
+        assert len(below) == 1, f"under the stub of {pin}: {sorted(below)}"
+        assert trunk_track(cell, pin) - trunk_track(cell, below.pop()) >= 2 * (place.TRACKS[1] - place.TRACKS[0])
+
+
+@pytest.mark.parametrize("tracks, routes", [((1000, 2000, 3000), True), ((1000, 2000), False)])
+def test_a_stub_needs_two_track_pitches_over_the_branch_below(monkeypatch, tracks, routes):
+    monkeypatch.setattr(place, "TRACKS", list(tracks))
+    terminals = [("Q", 3000, 500, "m2", 0), ("P", 2000, 3500, "poly", 0), ("P", 4000, 3500, "poly", 0)]
+    cell = Cell("channel", width=8000)
+    if not routes:
+        with pytest.raises(RouteError, match="no track order gives every gate-only pin its stub"):
+            place._route(cell, "probe", terminals, (["P"], {3000: "Q"}))
+        return
+    assert place._route(cell, "probe", terminals, (["P"], {3000: "Q"})) == [("P", 3000, 3000)]
+
+
+def test_a_stub_column_off_its_pins_trunk_is_never_chosen(monkeypatch):
+    monkeypatch.setattr(place, "TRACKS", [1000, 2000, 3000])
+    terminals = [("Q", 3000, 500, "m2", 0), ("P", 4000, 3500, "poly", 0), ("P", 5000, 3500, "poly", 0)]
+    with pytest.raises(RouteError, match="no track order gives every gate-only pin its stub"):
+        place._route(Cell("channel", width=8000), "probe", terminals, (["P"], {3000: "Q"}))
+
+
 def test_net_without_a_track_is_named():
     with pytest.raises(RouteError, match=r"no track left for LATE$"):
         route(("EARLY", 1000, 2600, "m2"), ("EARLY", 3000, 2600, "m2"), ("LATE", 2000, 2600, "m2"), ("LATE", 4000, 2600, "m2"),
@@ -406,7 +471,7 @@ def lef_pin_lines(path, pin):
 
 def test_select_pin_gate_area_is_its_four_gates(cells):
     _, cell = cells["sdmlp_xor2_1"]
-    # B drives the gates of m1 and m7 in the island and of m3 and m9 in the pre-discharge pairs
+    # B drives the gates of m1 and m7 in the pass network and of m3 and m9 in the pre-discharge pairs
     wanted = 2 * (schematic.PASS_NMOS_W + schematic.PREDISCHARGE_PMOS_W) * schematic.LENGTH
     assert cell.gate_area["B"] / 1e6 == pytest.approx(wanted)
     assert "B" not in cell.diffusion_area
