@@ -11,7 +11,7 @@ import sys
 from bolanes import levels, netlist, schematic
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-CELLS = ("sdmlp_and2_1", "sdmlp_or2_1", "sdmlp_xor2_1", "sdmlp_mux2_1")
+CELLS = tuple(schematic.CELLS)
 PAIRS = (("X", "X_N"), ("Y", "Y_N"), ("A", "A_N"), ("B", "B_N"))
 SELECT = ("S", "S_N")
 

@@ -22,10 +22,14 @@ import time
 db = rdb = None
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from bolanes import schematic  # noqa: E402
+
 FOLDER = ROOT / "build" / "studies" / "nbulay_offsets"
 TABLE = ROOT / "block" / "forbidden_arrangements.txt"
 TOP = "nbulay_offsets"
-CELLS = ("sdmlp_and2_1", "sdmlp_or2_1", "sdmlp_xor2_1", "sdmlp_mux2_1")
+CELLS = tuple(schematic.CELLS)
 FILL = "sg13g2_fill_1"
 
 SITE = 480

@@ -149,13 +149,15 @@ def test_cell_fills_whole_sites_of_a_kit_row(cells, name):
 
 
 # router on synthetic channels
-def route(*terminals, tracks=(1000, 2000), obstacles=()):
+def route(*terminals, tracks=(1000, 2000), obstacles=(), restrictions=()):
     cell = Cell("channel", width=8000)
     for layer_name, *rect in obstacles:
         cell.add(layer_name, *rect, "OBSTACLE")
     channel = Channel("test", list(tracks))
     for terminal in terminals:
         channel.connect(*terminal)
+    for net, allowed in restrictions:
+        channel.restrict(net, allowed)
     channel.route(cell)
     return cell, {name: net.track for name, net in channel.nets.items()}
 
@@ -177,32 +179,21 @@ def test_overlapping_nets_take_different_tracks():
     assert tracks == {"P": 1000, "Q": 2000}
 
 
-def restricted(restrictions, *terminals, tracks=(1000, 2000)):
-    cell = Cell("channel", width=8000)
-    channel = Channel("test", list(tracks))
-    for terminal in terminals:
-        channel.connect(*terminal)
-    for net, allowed in restrictions:
-        channel.restrict(net, allowed)
-    channel.route(cell)
-    return {name: net.track for name, net in channel.nets.items()}
-
-
 def test_a_restricted_net_skips_the_tracks_it_may_not_take():
-    assert restricted([], ("P", 1000, 2600, "m2"))["P"] == 1000
-    assert restricted([("P", [2000])], ("P", 1000, 2600, "m2"))["P"] == 2000
+    assert route(("P", 1000, 2600, "m2"))[1]["P"] == 1000
+    assert route(("P", 1000, 2600, "m2"), restrictions=[("P", [2000])])[1]["P"] == 2000
 
 
 def test_restrictions_keep_the_tracks_both_allow():
     with pytest.raises(RouteError, match="no track left for P"):
-        restricted([("P", [1000]), ("P", [2000])], ("P", 1000, 2600, "m2"))
-    assert restricted([("P", [1000, 2000]), ("P", [2000])], ("P", 1000, 2600, "m2"))["P"] == 2000
+        route(("P", 1000, 2600, "m2"), restrictions=[("P", [1000]), ("P", [2000])])
+    assert route(("P", 1000, 2600, "m2"), restrictions=[("P", [1000, 2000]), ("P", [2000])])[1]["P"] == 2000
 
 
 @pytest.mark.parametrize("net, allowed, message", [("Q", [1000], "no net Q to restrict"), ("P", [1500], r"P restricted to \[1500\]")])
 def test_a_restriction_to_an_unknown_net_or_track_raises(net, allowed, message):
     with pytest.raises(RouteError, match=message):
-        restricted([(net, allowed)], ("P", 1000, 2600, "m2"))
+        route(("P", 1000, 2600, "m2"), restrictions=[(net, allowed)])
 
 
 def trunk_track(cell, net):
