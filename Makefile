@@ -1,17 +1,20 @@
 CONFIG := signoff/bolanes.toml
 CELLS := sdmlp_and2_1 sdmlp_or2_1 sdmlp_xor2_1 sdmlp_mux2_1
 CORNERS := tt ss
+# The benches drive each pin through sg13g2_buf_1 and measure each cell beside its kit
+# counterpart, all extracted like our own cells.
+KIT_CELLS := sg13g2_and2_1 sg13g2_or2_1 sg13g2_xor2_1 sg13g2_mux2_1 sg13g2_buf_1
 
-.PHONY: all deps schematic layout build-views extract benches block views check clean
+.PHONY: all deps schematic layout build-views extract benches block views check results clean
 
-all: benches block
+all: build-views extract block
 	@echo
 	@echo "layouts              build/gds/CELL.gds"
 	@echo "abstracts            build/lef/CELL.lef"
 	@echo "Liberty and Verilog  build/lib, build/verilog"
 	@echo "extracted netlists   build/extracted/CELL.spice"
-	@echo "bench tables         build/sim/CELL-CORNER/spec/table.md and values.csv, log in build/sim/CELL-CORNER.txt"
 	@echo "routed block         $(BLOCK_RESULTS)/6_final.gds and 6_final.odb, pair report in block/pair_capacitance.txt"
+	@echo "make check runs the benches with the rest of sign-off"
 
 deps: build/.deps
 
@@ -29,26 +32,28 @@ build-views: layout
 	python3 -m bolanes.views --lef build/lef --out build
 
 extract: layout
-	signoff extract $(CONFIG)
+	signoff extract $(CONFIG) $(CELLS) $(KIT_CELLS)
 
+# The benches on their own, for a look at one cell's figures without the rest of sign-off.
 # Each bench and corner gets its own folder, because signoff empties its output folder
-# before every run. signoff sim also exits non-zero for the specification's rows whose
-# benches are not built yet, so we judge only the rows of the benches we have, listed in
-# BENCH_ROWS, and every run finishes before the target fails.
-BENCH_ROWS := margin
-
+# before every run. The runs go side by side, each bench spreading its own ngspice runs
+# over half the cores. signoff sim exits non-zero for any row that is missed or not built
+# yet, and signoff run judges those against the pending list, so here a bench fails only
+# when it printed no figures.
 benches: build-views extract
-	@mkdir -p build/sim; \
-	status=0; \
-	for cell in $(CELLS); do \
+	@mkdir -p build/sim
+	@for cell in $(CELLS); do \
 		for corner in $(CORNERS); do \
 			out=build/sim/$$cell-$$corner; \
 			echo "signoff sim $(CONFIG) $$cell --corner $$corner --out $$out"; \
-			signoff sim $(CONFIG) $$cell --corner $$corner --out $$out > $$out.txt 2>&1; \
-			grep "^$$cell $$corner:" $$out.txt || { cat $$out.txt; status=1; }; \
-			for row in $(BENCH_ROWS); do \
-				grep -q "^row $${cell}_$$row, met" $$out.txt || { grep "^row $${cell}_$$row" $$out.txt; status=1; }; \
-			done; \
+			signoff sim $(CONFIG) $$cell --corner $$corner --out $$out > $$out.txt 2>&1 & \
+		done; \
+	done; \
+	wait; \
+	status=0; \
+	for cell in $(CELLS); do \
+		for corner in $(CORNERS); do \
+			grep "^$$cell $$corner:" build/sim/$$cell-$$corner.txt || { cat build/sim/$$cell-$$corner.txt; status=1; }; \
 		done; \
 	done; \
 	exit $$status
@@ -93,10 +98,19 @@ views: build-views
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
+# signoff run simulates every bench at both corners, which is by far the longest part, so
+# make check draws the current traces from its runs rather than simulate them again.
 check: build-views extract block
 	python3 -m pytest -q tests
 	python3 -m bolanes.pinaccess $(CELLS:%=build/lef/%.lef)
 	signoff run $(CONFIG)
+	python3 -m bolanes.plot --runs build/signoff/bolanes/spec --out build/report
+	@echo "bench figures        build/signoff/bolanes/report.json, each run in build/signoff/bolanes/spec/CELL/CORNER"
+	@echo "current traces       build/report/CELL-CORNER.png"
+
+# doc/results.rst from the last make check
+results:
+	python3 -m bolanes.results --runs build/signoff/bolanes --out doc/results.rst
 
 clean:
 	rm -rf build .pytest_cache

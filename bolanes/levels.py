@@ -351,6 +351,19 @@ def figures(levels, points):
     return result
 
 
+def spacer_levels(levels):
+    """Highest spacer level of each rail after a 1 and lowest after a 0, read from the spacer readings."""
+    result = {}
+    for rail in RAILS:
+        for history, name, pick in ((1, "one", max), (0, "zero", min)):
+            found = [level.volts for level in levels if level.rail == rail and level.reading.startswith(f"{rail}_s")
+                     and level.history == history]
+            if not found:
+                raise BenchError(f"rail {RAILS[rail]} is never read in the spacer after a {history}")
+            result[f"{rail}_spacer_after_{name}_v"] = pick(found)
+    return result
+
+
 def report(levels, points, path):
     lines = [f"{'reading':8} {'rail':4} {'side':4} {'after':5} {'volts':>8} {'margin_mv':>10}"]
     for margin, level in margins(levels, points):
@@ -364,7 +377,7 @@ def measure(cell, header, netlist, folder):
     points = inverter_points(setup)
     found = rail_levels(setup)
     report(found, points, setup.folder / "levels.log")
-    return figures(found, points)
+    return figures(found, points) | spacer_levels(found)
 
 
 def main(argv=None):

@@ -307,8 +307,10 @@ corners come back later as a study configuration.
 Levels bench
 ------------
 
-`bolanes/levels.py` runs as a signoff bench named after each cell, on the netlist that
-`signoff extract` writes. One transient with a 5 ps maximum step visits every ordered pair
+Each cell has one signoff bench, named after it, which runs `python3 -m bolanes.bench CELL`
+on the netlist that `signoff extract` writes. That command runs the levels bench,
+`bolanes/levels.py`, and the study bench below side by side and prints both sets of
+figures. One transient with a 5 ps maximum step visits every ordered pair
 of input values, with a spacer before each evaluation, so each rail is read after a 1 and
 after a 0. A DC sweep of INV1 in the same extracted netlist, with X forced, gives its two
 gain -1 points. margin_mv is the smallest distance from any X or X_N level to its own
@@ -379,6 +381,118 @@ The low side sets the margin everywhere. After a 1 the pre-discharge pair leaves
 0.53 V at tt, where INV1 starts to switch at 0.64 V. The plan's schematic study gave 119 mV
 and 87 mV on the low side, and the extracted cells come out 11 to 18 mV under it at tt and
 16 to 27 mV under it at ss.
+
+Study bench
+-----------
+
+`bolanes/study.py` measures what a user compares logic styles by. It drives the cell and
+its nearest kit cell in one deck, from ideal sources through an extracted sg13g2_buf_1 on
+every input pin, with 5 fF on every output rail. A 0 V source in front of each input pin
+and in the VDD feed measures the cell's own current, VDD plus the current into every input
+pin, because a pass-transistor cell draws part of its charge through its inputs (finding R5
+of the plan's review). The kit cell is measured in the same way.
+
+.. list-table::
+   :header-rows: 1
+
+   * - our cell
+     - kit counterpart
+     - pins of the kit cell for A, B, S
+   * - sdmlp_and2_1
+     - sg13g2_and2_1
+     - A, B
+   * - sdmlp_or2_1
+     - sg13g2_or2_1
+     - A, B
+   * - sdmlp_xor2_1
+     - sg13g2_xor2_1
+     - A, B
+   * - sdmlp_mux2_1
+     - sg13g2_mux2_1
+     - A1, A0, S
+
+The stimulus visits every ordered pair of input values, 16 for two inputs and 64 for MUX2,
+each evaluation lasting 1 ns and followed by a 1 ns spacer. The kit cell sees the same
+values at the same instants with no spacer. Each ordered pair gives one 2 ns window from
+the start of its evaluation, in which the previous value sets where X starts (finding R6).
+The runs use a 5 ps maximum step, and the windows are resampled every 5 ps. Before any
+figure is taken, the bench checks that every evaluation ends with the right rail above 90
+percent of VDD and the other below 10 percent, that every spacer ends with both below 10
+percent, and that the kit cell settles within 10 percent of its rail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - how the bench takes it
+   * - variance_ua2, kit_variance_ua2
+     - at each instant of the window, the population variance of the own current over all
+       windows, and its largest value
+   * - variance_ratio
+     - variance_ua2 over kit_variance_ua2
+   * - variance_skew_ratio
+     - the same ratio with the input pairs arriving one after another, the largest over the
+       arrival orders
+   * - delay_ps, kit_delay_ps, delay_ratio
+     - the slowest evaluation, from the last input rail to cross VDD/2 at its pin to the
+       output rail crossing VDD/2, and for the kit the slowest output change from the last
+       input that changed
+   * - spacer_ps
+     - the slowest return, from the first input rail to fall through VDD/2 to the high output
+       rail falling through 10 percent of VDD
+   * - energy_fj, kit_energy_fj, energy_ratio
+     - the mean over the windows of the energy delivered into the cell, VDD times its VDD
+       current plus each pin's voltage times its current
+   * - ned, nsd
+     - (max - min) / max and the population standard deviation over the mean, of the
+       windows' energies
+   * - toggle_mhz
+     - the highest rate at which each output rail reaches 90 percent of VDD within the cycle
+       that evaluates it and returns below 10 percent between pulses, with no pulse that stops
+       short, from two rounds of eight fixed-rate runs side by side
+   * - quiet_evaluation_ua, quiet_spacer_ua
+     - the own current over the last 100 ps of an evaluation and of a spacer, the largest
+       over the windows, printed and not judged
+
+The skewed stimulus lets the input pairs arrive one after another on the evaluation and in
+the same order on the return to the spacer, each pair one lead after the one before. The
+lead is the cell's slowest evaluation delay from the simultaneous run, rounded up to 10 ps,
+and each phase grows by it for every pair that arrives later. Two pairs give two orders. MUX2
+runs its six orders of three pairs and, as the plan's second review asks, each pair arriving
+last alone after the other two together, nine runs in all. The kit cell runs on every
+order too, and the ratio of each order is taken against the kit's variance on that order.
+`skew.log` in the bench's folder lists every order.
+
+The toggle runs drive the same sequence of values at a fixed rate, half the period in
+evaluation and half in the spacer, with a maximum step of a hundredth of the period. The
+first round tries eight rates from 100 to 3200 MHz, each about 1.64 times the one before.
+The second splits the step above the highest rate that passed, with all below it passing,
+into nine, and the bench reports the highest rate that passed there. It fails when the
+first rate fails or the last passes, rather than report the end of its range.
+
+The plan puts two buffers in front of each pin, where the bench has one. The first of two
+only shapes the edge into the second, and `studies/driver_stages.txt` compares both on every
+cell and corner. The second buffer moves the variance ratios by up to 2.9 percent (XOR2 at
+ss), NED and NSD by up to 2.4 percent, and the delays, spacer times and energies by 0.15
+percent or less. It leaves every cell's worst arrival order as it is, and no ratio crosses
+its limit either way. It costs 1.5 times the ngspice time, which CI on two cores cannot
+spare, so the bench drives each pin through one buffer.
+
+The quiet currents are read over the last 100 ps of each phase, where the current at ss is
+still falling from the evaluation. They are upper bounds of the static current, and they
+move with the arrival of the pin edges, by up to 19 percent with a second buffer.
+
+`make` runs the benches at both corners and `python3 -m bolanes.plot` draws each cell's own
+current, the kit cell's and both variances over the window into
+`build/report/CELL-CORNER.png`. `python3 -m bolanes.results` writes the figures of those
+runs into `doc/results.rst`, with the rows that a cell misses.
+
+Each kind of figure has a test against a hand calculation or a second simulation in
+`tests/test_traces.py` and `tests/test_study.py`. The variance, NED and NSD are checked on
+synthetic windows with known values, the energy against C VDD^2 of a capacitor that a fake
+cell charges from VDD and against zero for a capacitor on an input pin, the delays against
+a plain `.meas` run of the same deck, and the toggle rate against a serial sweep of fixed
+rates on a fake cell whose limit is known in closed form.
 
 Routed block
 ------------
@@ -535,6 +649,10 @@ when the item the entry names fails on the copy.
    * - mux2_predischarge_pmos_removed
      - XM10 dropped from sdmlp_mux2_1's schematic and layout alike
      - logic, sdmlp_mux2_1 Y_N at tt
+   * - rail_lengthened
+     - Metal1 and Metal2 added to X of sdmlp_and2_1 after the router, 2.77 fF more on X in
+       the extracted netlist
+     - meant for spec row sdmlp_and2_1_variance, and listed as pending (below)
 
 Two details make these work. With its select gates lined up under the pre-discharge
 gates, a MUX2 whose pass gates swap S and S_N would put two nets on one column, so the
@@ -544,16 +662,34 @@ ran MUX2 through the spacer only at power-up and missed a missing pre-discharge 
 The configuration therefore gives MUX2 its own vectors, every legal state with the spacer
 after it, and the fourth fault holds that in place.
 
+The rail fault does not work as the plan meant, for two reasons that
+`studies/rail_sensitivity.txt` shows. That study adds a capacitor from X to VSS in the
+extracted sdmlp_and2_1 and runs the simultaneous stimulus of the study bench at both
+corners. The clean cell already misses the variance row at tt, so signoff's faults check
+says the row fails without the fault and can catch nothing. And the variance does not
+grow with the load on X at first. Up to about 3.5 fF the tt ratio falls, and only past
+about 4 fF, where the peak moves to about 90 ps after the cycle starts, does it rise again,
+by about 0.02 per fF. The plan's
+review expected about 0.03 per fF from the start. The ratio is past 0.1 at both corners from
+4.97 fF on, so the plan asks for twice that, 9.95 fF. The cell has room for 2.77 fF next to
+X, drawn in `bolanes/generate.py` after `place.sdmlp` returns, clean in the kit's DRC and
+LVS, and that much lowers the tt figure. At 9.95 fF the cell no longer settles within the
+bench's phases at ss. The fault stays in, and `signoff/pending` lists it.
+
 What is still open
 ------------------
 
-signoff judges drc, abutment, lvs, pex, lef, original, logic, routed, faults, rebuilt and
-lock, and all of them pass for the four cells. The Liberty files have pins, functions and
-area but no timing tables, so signoff's liberty and arcs items for these cells wait for the
+signoff judges drc, abutment, lvs, pex, lef, original, logic, routed, rebuilt and lock,
+and all of them pass for the four cells. The Liberty files have pins, functions and area
+but no timing tables, so signoff's liberty and arcs items for these cells wait for the
 characteriser, and so do the input capacitances that our placeholder misses by more than
-signoff allows (the data pins of all four cells and MUX2's select pair). The variance,
-skew, toggle and pair rows wait for their benches. The list in `signoff/pending` names
-each of them with its reason, and the specification's rows for the cells not drawn yet.
+signoff allows (the data pins of all four cells and MUX2's select pair). The study bench
+measures the variance, skew, toggle, margin and stretch rows of every cell. The toggle and
+margin rows pass. Every cell misses the variance row at tt, MUX2 at ss too, and every cell
+but XOR2 misses the skew row, as `doc/results.rst` lists. The pair rows wait for the pair
+bench, and the rail fault cannot be caught while the variance row fails. The list in
+`signoff/pending` names each of them with its reason and cause, and the specification's rows
+for the cells not drawn yet.
 
 Rules the later parts must keep, from a second review of the plan:
 

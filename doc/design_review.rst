@@ -52,31 +52,38 @@ Findings of the plan's review
      - The rail fault's 25 um detour on Y moves variance_ratio only to 0.035, because the
        variance peaks while X charges.
      - The fault goes on X, sized from a measured sensitivity, at least twice what crosses
-       the limit at both corners.
-     - not yet covered, issue step 4 (sensitivity run and the rail_lengthened fault)
+       the limit at both corners. studies/rail_sensitivity.txt measured it. The ratio first
+       falls as X grows, past 0.1 at both corners only from 4.97 fF added, and the cell has
+       room for 2.77 fF. The clean cell already misses the row at tt, so the fault can catch
+       nothing yet (doc/design.rst, Faults).
+     - the rail_lengthened fault entry, listed in signoff/pending as
+       bolanes:faults:rail_lengthened
    * - R5
      - high
      - Measured on one supply with its drivers, the kit AND2 reads 30 times the variance of
        the cell alone, which lets any dual-rail cell pass.
      - Current figures use the cell's own current, VDD plus the input pins, each through a
        0 V source.
-     - not yet covered, issue step 4 (variance bench and its lone-capacitor test)
+     - bolanes/study.py, with the energy of a capacitor that a fake cell charges from VDD
+       and of one on an input pin in tests/test_study.py
    * - R6
      - medium
      - The spacer does not erase history: X returns to about 0.5 V after a 1 and to 0 V or
        below after a 0, so the next evaluation is data-dependent.
      - The levels bench reads every rail after a 1 and after a 0 and takes the worst. The
-       variance stimulus will visit every ordered pair of values, and a two-stage bench
-       will follow.
-     - bolanes/levels.py with tests/test_levels.py for the levels; the two-stage bench is
-       not yet covered, issue step 4
+       study bench's stimulus visits every ordered pair of values, so history is inside
+       each figure. The two-stage bench is not built yet.
+     - bolanes/levels.py with tests/test_levels.py for the levels, bolanes/study.py for
+       the variance; the two-stage bench is not yet covered
    * - R7
      - medium
      - With one input pair 150 ps late, SDMLp's variance ratio rises from 0.087 to 0.150,
        because a low select evaluates Y_N without waiting.
-     - variance_skew_ratio takes the worst arrival order, with its own binding row.
-     - not yet covered, issue step 4; the effect is a listed miss in
-       tests/test_review_cases.py (second review, case 1)
+     - variance_skew_ratio takes the worst arrival order, with its own binding row. It
+       reads 0.17 to 0.24 at tt on AND2, OR2 and MUX2, each worst with the select pair
+       first, and 0.02 on XOR2.
+     - signoff spec rows CELL_variance_skew, listed in signoff/pending where missed; the
+       effect is also a listed miss in tests/test_review_cases.py (second review, case 1)
    * - R8
      - medium
      - VBN driven to VDD by the logic check forward-biases the island, and the cell never
@@ -98,7 +105,8 @@ Findings of the plan's review
        cores.
      - Benches use a 5 ps maximum step, toggle rate uses parallel rounds, and each closing
        note records CI time, on two cores once per issue that adds runs.
-     - the levels bench's 5 ps step; CI time in each closing note
+     - the levels and study benches' 5 ps step, the toggle rate's two rounds of eight
+       runs side by side; CI time in each closing note
 
 Findings of the review of the revised order and pin rule
 --------------------------------------------------------

@@ -21,12 +21,12 @@ make
 make check
 ```
 
-`make` installs the Python packages of `requirements.txt` (gdstk and pytest), writes the
-schematics from Table I of the SDMLp paper, draws every cell, writes the Liberty and
-Verilog views, extracts the layouts with `signoff extract` and runs each cell's bench at
-the tt and ss corners with `signoff sim`. It then places and routes a small block that
-uses every cell with OpenROAD-flow-scripts, which takes about two minutes, and ends by
-printing where the results are.
+`make` installs the Python packages of `requirements.txt` (gdstk, matplotlib, NumPy and
+pytest), writes the schematics from Table I of the SDMLp paper, draws every cell, writes
+the Liberty and Verilog views, and extracts our layouts and the kit cells that the benches
+use with `signoff extract`. It then places and routes a small block that uses every cell
+with OpenROAD-flow-scripts, which takes about two minutes, and ends by printing where the
+results are.
 
 | result | where |
 |---|---|
@@ -35,14 +35,25 @@ printing where the results are.
 | abstracts | `build/lef/CELL.lef` |
 | Liberty and Verilog | `build/lib/bolanes_tt.lib`, `build/lib/bolanes_ss.lib`, `build/verilog/CELL.v` |
 | extracted netlists | `build/extracted/CELL.spice` |
-| bench tables | `build/sim/CELL-CORNER/spec/table.md` and `values.csv`, with each run's deck and log, and the printout in `build/sim/CELL-CORNER.txt` |
 | routed block | `build/block/results/ihp-sg13g2/bolanes_block/base/6_final.gds` and `6_final.odb`, the flow's log in `build/block/flow.txt` |
 | paired nets after routing | `block/pair_capacitance.txt` |
 
 `make check` runs the unit tests with pytest and then `signoff run signoff/bolanes.toml`,
-whose last line is the verdict. It fails when a unit test fails or signoff exits non-zero.
-CI runs the same command through `.ci/run`, which installs what it uses and checks that
-every tool is on PATH first.
+whose last line is the verdict. signoff runs every cell's bench at the tt and ss corners
+there, the levels bench and the study bench that compares each cell with its nearest kit
+cell, and `make check` then draws each cell's current traces. It fails when a unit test
+fails or signoff exits non-zero. CI runs the same command through `.ci/run`, which installs
+what it uses and checks that every tool is on PATH first. The benches take about 50
+core-minutes, most of them MUX2's.
+
+| result | where |
+|---|---|
+| bench figures | `build/signoff/bolanes/report.json`, each bench's printout and runs in `build/signoff/bolanes/spec/CELL/CORNER` |
+| current traces | `build/report/CELL-CORNER.png` |
+| tables of the figures | `doc/results.rst`, which `make results` writes from the last `make check` |
+
+`make benches` runs the benches alone with `signoff sim`, one cell and corner each, into
+`build/sim/CELL-CORNER`, for a look at the figures without the rest of sign-off.
 
 `make block` runs only the block. It keeps a digest of its inputs (the netlist, the flow
 configuration, the LEF, Liberty and GDS) and runs the whole flow afresh in `build/block`

@@ -12,6 +12,8 @@ cell no longer matches the digest in the nBuLay study's printout.
 | `python3 -m studies.early_evaluation` | does sdmlp_and2_1 evaluate before its later input pair arrives (second review, case 1) |
 | `$PYTHON_EXE studies/nbulay_offsets.py --cores N` | which site offsets and flips of SDMLp cells and every kit row cell, in adjacent rows or side by side, break the kit's deck (case 2, R14); it also writes block/forbidden_arrangements.txt; 45 minutes on five cores (`--cores 5 --parts 20`), with about 1.2 GB of memory for each core |
 | `python3 -m studies.input_pair_capacitance` | how far the paired nets of the extracted cells differ in wiring capacitance today (case 4) |
+| `python3 -m studies.rail_sensitivity` | how variance_ratio of sdmlp_and2_1 moves with capacitance added on X at tt and ss, and how large the rail fault's detour must be (R4) |
+| `python3 -m studies.driver_stages` | whether one extracted sg13g2_buf_1 in front of each pin gives the study bench's figures as the plan's two do |
 
 They read what `make` builds: build/gds for the layouts and build/extracted for the
 netlists.
