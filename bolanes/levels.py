@@ -1,16 +1,13 @@
 """Levels bench of the SDMLp cells: how far the levels on X and X_N stay from the gain -1
 points of the inverter that restores each rail.
 
-signoff runs it once per corner as `python3 -m bolanes.levels CELL` and reads margin_mv.
+bolanes/bench.py runs it beside the study bench, once per cell and corner.
 """
 
-import argparse
 import dataclasses
-import os
 import pathlib
 import re
 import subprocess
-import sys
 
 from bolanes import schematic
 
@@ -378,23 +375,3 @@ def measure(cell, header, netlist, folder):
     found = rail_levels(setup)
     report(found, points, setup.folder / "levels.log")
     return figures(found, points) | spacer_levels(found)
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="levels bench of an SDMLp cell, run by signoff at one corner")
-    parser.add_argument("cell")
-    args = parser.parse_args(argv)
-    try:
-        if missing := [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]:
-            raise BenchError(f"{', '.join(missing)} not set; signoff sets them when it runs the bench")
-        result = measure(args.cell, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"])
-    except BenchError as error:
-        print(f"levels: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -12,41 +12,26 @@ import math
 import os
 import pathlib
 import resource
-import shutil
 import sys
-import tomllib
 
 from bolanes import schematic, study
 from bolanes.levels import BenchError
+from studies import corners
+from studies.corners import StudyError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted"
-LIMITS = ROOT / "signoff" / "bolanes.limits.toml"
 FOLDER = ROOT / "build" / "studies" / "driver_stages"
 
 CELLS = tuple(schematic.CELLS)
 CORNERS = ("tt", "ss")
 STAGES = (1, 2)
 PARALLEL = 4
-SEED = 1
 
-# model sections of the header that signoff writes for a corner
-MODELS = (
-    ("cornerMOSlv.lib", "mos_{process}"),
-    ("cornerMOShv.lib", "mos_{process}"),
-    ("cornerRES.lib", "res_typ"),
-    ("cornerCAP.lib", "cap_typ"),
-    ("cornerHBT.lib", "hbt_typ"),
-    ("cornerDIO.lib", "dio_{process}"),
-)
 FIGURES = ("variance_ua2", "kit_variance_ua2", "variance_ratio", "variance_at_ps", "kit_variance_at_ps", "delay_ps",
            "kit_delay_ps", "delay_ratio", "spacer_ps", "energy_fj", "kit_energy_fj", "energy_ratio", "ned", "nsd",
            "quiet_evaluation_ua", "quiet_spacer_ua", "skew_lead_ps", "variance_skew_ratio", "variance_skew_ua2",
            "skew_kit_variance_ua2")
-
-
-class StudyError(Exception):
-    """A tool, file or value the study needs is missing or unreadable."""
 
 
 @dataclasses.dataclass(frozen=True)
@@ -66,54 +51,19 @@ class Job:
 
 # setup
 
-def corners():
-    """The tt and ss corners of the limits file, each with the keys its header needs and no others."""
-    try:
-        limits = tomllib.loads(LIMITS.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise StudyError(f"can't read {LIMITS}: {error}") from None
-    found = {corner.get("name"): corner for corner in limits.get("corner", [])}
+def kit_setup():
+    """The tt and ss corners, each with its header written for the runs, and the kit's .spiceinit for ngspice."""
+    found = {corner["name"]: corner for corner in corners.corners()}
     if missing := [name for name in CORNERS if name not in found]:
-        raise StudyError(f"{LIMITS} has no corner {', '.join(missing)}")
-    for name in CORNERS:
-        keys = set(found[name])
-        if keys != {"name", "process", "vdd", "temp"}:
-            raise StudyError(f"corner {name} has the keys {', '.join(sorted(keys))}; the study writes headers for "
-                             "name, process, vdd and temp only")
-    return [found[name] for name in CORNERS]
-
-
-def header(corner, models):
-    lines = [f"* {corner['name']}"]
-    lines += [f".lib {models / library} {section.format(process=corner['process'])}" for library, section in MODELS]
-    lines += [f".include {models / 'sg13g2_bondpad.lib'}",
-              f".option seed={SEED} ",
-              f".temp {corner['temp']:g}",
-              f".param vdd={corner['vdd']:g}"]
-    return "\n".join(lines) + "\n"
-
-
-def kit_setup(corner_list):
-    """Write each corner's header and the kit's .spiceinit for ngspice, and return {corner name: header}."""
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise StudyError("PDK_ROOT is not set")
-    ngspice = pathlib.Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    for path in (ngspice / ".spiceinit", *(ngspice / "models" / library for library, _ in MODELS)):
-        if not path.is_file():
-            raise StudyError(f"no {path}")
-    if shutil.which("ngspice") is None:
-        raise StudyError("ngspice is not on PATH")
-
-    FOLDER.mkdir(parents=True, exist_ok=True)
-    shutil.copy(ngspice / ".spiceinit", FOLDER / ".spiceinit")
-    os.environ.update(SPICE_USERINIT_DIR=str(FOLDER), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-
+        raise StudyError(f"the limits file has no corner {', '.join(missing)}")
+    corners.spiceinit(FOLDER)
+    os.environ["OMP_NUM_THREADS"] = "1"
     headers = {}
-    for corner in corner_list:
-        headers[corner["name"]] = FOLDER / f"header_{corner['name']}.spice"
-        headers[corner["name"]].write_text(header(corner, ngspice / "models"))
-    return headers
+    for name in CORNERS:
+        text, _ = corners.checked_header(found[name], CELLS[0])
+        headers[name] = FOLDER / f"header_{name}.spice"
+        headers[name].write_text(text)
+    return [found[name] for name in CORNERS], headers
 
 
 # runs
@@ -185,8 +135,7 @@ def difference(one, two):
 
 def main():
     try:
-        corner_list = corners()
-        headers = kit_setup(corner_list)
+        corner_list, headers = kit_setup()
         results = run_all(headers, corner_list)
     except (StudyError, BenchError) as error:
         print(f"driver_stages: {error}", file=sys.stderr)

@@ -21,23 +21,21 @@ import resource
 import shutil
 import sys
 import time
-import tomllib
 
 from bolanes import levels, study
 from bolanes.levels import BenchError
+from studies import corners
 from studies import input_pair_capacitance as capacitance
+from studies.corners import StudyError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CELL = "sdmlp_and2_1"
 NET = "x"           # X, the paper's Out, as the extracted netlist names it
 EXTRACTED = ROOT / "build" / "extracted"
 NETLIST = EXTRACTED / f"{CELL}.spice"
-LIMITS = ROOT / "signoff" / "bolanes.limits.toml"
 ROW = f"{CELL}_variance"
 FIGURE = f"{CELL}.variance_ratio"
 FOLDER = ROOT / "build" / "studies" / "rail_sensitivity"
-# header.spice that `make` leaves from signoff sim, to hold ours to
-SIGNOFF_HEADER = ROOT / "build" / "sim" / f"{CELL}-{{corner}}" / "spec" / CELL / "{corner}" / "header.spice"
 
 # added capacitance on X, fF
 STEPS_FF = tuple(step / 2 for step in range(15))
@@ -45,71 +43,14 @@ STEPS_FF = tuple(step / 2 for step in range(15))
 CLEARLY_PAST = 0.02
 
 
-class StudyError(Exception):
-    """A tool, file or value the study needs is missing or unreadable."""
-
-
 # configuration
 
-def corners(path=LIMITS):
-    """[{name, process, vdd, temp, res, cap, hbt}] of the locked specification, and the row's bound."""
-    try:
-        limits = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise StudyError(f"can't read {path}: {error}") from None
-    found = []
-    for entry in limits.get("corner", []):
-        if not {"name", "process", "vdd", "temp"} <= set(entry):
-            raise StudyError(f"{path}: a corner needs name, process, vdd and temp: {entry}")
-        if entry["process"] not in ("tt", "ss", "ff"):
-            raise StudyError(f"{path}: corner {entry['name']} has process {entry['process']}, which this study can't load")
-        found.append({"res": "typ", "cap": "typ", "hbt": "typ"} | entry)
-    if not found:
-        raise StudyError(f"{path} names no corner")
-    rows = [row for row in limits.get("spec", []) if row.get("name") == ROW]
+def bound(path=corners.LIMITS):
+    """The bound of the variance row that the fault must break."""
+    rows = [row for row in corners.limits(path).get("spec", []) if row.get("name") == ROW]
     if len(rows) != 1 or rows[0].get("figure") != FIGURE or "max" not in rows[0]:
         raise StudyError(f"{path} has no row {ROW} with figure {FIGURE} and a max")
-    return found, float(rows[0]["max"])
-
-
-def header(corner):
-    """The models, temperature and vdd of a corner, as signoff writes them for its benches."""
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise StudyError("PDK_ROOT is not set")
-    models = pathlib.Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    process = corner["process"]
-    sections = [("MOSlv", f"mos_{process}"), ("MOShv", f"mos_{process}"), ("RES", f"res_{corner['res']}"),
-                ("CAP", f"cap_{corner['cap']}"), ("HBT", f"hbt_{corner['hbt']}"), ("DIO", f"dio_{process}")]
-    lines = [f"* {corner['name']}"]
-    lines += [f".lib {models}/corner{part}.lib {section}" for part, section in sections]
-    lines += [f".include {models}/sg13g2_bondpad.lib", ".option seed=1 ", f".temp {corner['temp']}",
-              f".param vdd={corner['vdd']}"]
-    return "\n".join(lines) + "\n"
-
-
-def checked_header(corner):
-    """The header, and whether it equals the one signoff last wrote for this cell and corner (None if none is there)."""
-    text = header(corner)
-    written = pathlib.Path(str(SIGNOFF_HEADER).format(corner=corner["name"]))
-    if not written.is_file():
-        return text, None
-    if written.read_text() != text:
-        raise StudyError(f"the {corner['name']} header differs from the one signoff wrote, {written}")
-    return text, True
-
-
-def spiceinit(folder):
-    """A folder holding the kit's .spiceinit, for SPICE_USERINIT_DIR."""
-    pdk = os.environ.get("PDK_ROOT")
-    source = pathlib.Path(pdk or "") / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not pdk or not source.is_file():
-        raise StudyError(f"no kit .spiceinit at {source}; set PDK_ROOT")
-    if shutil.which("ngspice") is None:
-        raise StudyError("ngspice is not on PATH")
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(source, folder / ".spiceinit")
-    return folder
+    return float(rows[0]["max"])
 
 
 # netlist
@@ -182,8 +123,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     started = time.monotonic()
     try:
-        found, bound = corners()
-        heads = {corner["name"]: checked_header(corner) for corner in found}
+        found, limit = corners.corners(), bound()
+        heads = {corner["name"]: corners.checked_header(corner, CELL) for corner in found}
         try:
             text = NETLIST.read_text()
         except OSError as error:
@@ -191,8 +132,7 @@ def main(argv=None):
         clean_ff = net_ff(text)
         if FOLDER.exists():
             shutil.rmtree(FOLDER)
-        os.environ["SPICE_USERINIT_DIR"] = str(spiceinit(FOLDER / "spice"))
-        os.environ["PDK"] = "ihp-sg13g2"
+        corners.spiceinit(FOLDER / "spice")
         names = [corner["name"] for corner in found]
         with concurrent.futures.ThreadPoolExecutor(max(1, args.jobs)) as pool:
             def sweep(jobs, folder=None):
@@ -204,9 +144,9 @@ def main(argv=None):
             if failed := [f"{name} {added:g} fF: {result}" for (name, added), result in table.items() if isinstance(result, str)]:
                 raise StudyError(f"the sweep must settle at every point; {failed[0]}")
             ratios = {name: [table[name, added][0] for added in STEPS_FF] for name in names}
-            found_crossings = {name: crossings(STEPS_FF, ratios[name], bound) for name in names}
-            if short := [name for name in names if past_from(found_crossings[name]) is None or ratios[name][-1] < bound + CLEARLY_PAST]:
-                raise StudyError(f"at {', '.join(short)} the ratio is not {CLEARLY_PAST} past {bound} at the end of the sweep, "
+            found_crossings = {name: crossings(STEPS_FF, ratios[name], limit) for name in names}
+            if short := [name for name in names if past_from(found_crossings[name]) is None or ratios[name][-1] < limit + CLEARLY_PAST]:
+                raise StudyError(f"at {', '.join(short)} the ratio is not {CLEARLY_PAST} past {limit} at the end of the sweep, "
                                  f"{STEPS_FF[-1]:g} fF; extend STEPS_FF")
             needed = max(past_from(found_crossings[name]) for name in names)
             size = round(2 * needed, 3)
@@ -227,7 +167,7 @@ def main(argv=None):
         kit = [table[corner["name"], added][2] for added in STEPS_FF]
         print(f"Corner {corner['name']}: mos_{corner['process']}, {corner['vdd']} V, {corner['temp']} C, header {same}; "
               f"kit variance {min(kit):.1f} to {max(kit):.1f} uA2.")
-    print(f"Specification row {ROW}: variance_ratio at most {bound}. at_ps is the time of the cell's")
+    print(f"Specification row {ROW}: variance_ratio at most {limit}. at_ps is the time of the cell's")
     print("peak variance after the cycle starts.")
     print()
     columns = "".join(f" {name + '_ratio':>9} {name + '_ua2':>9} {name + '_at_ps':>9}" for name in names)

@@ -201,31 +201,30 @@ def test_unknown_cell_fails(tmp_path):
         levels.prepare("nokit_and2_1", CASES / "levels_header_tt.spice", CASES / "levels_continued.spice", tmp_path)
 
 
-# command line, with a stand-in for ngspice
+# the whole bench, with a stand-in for ngspice
 
-def command(tmp_path, mode="good", netlist=ROOT / "cells" / "sdmlp_and2_1.spice", fake=True, environment=True):
+def run(tmp_path, monkeypatch, mode="good", netlist=ROOT / "cells" / "sdmlp_and2_1.spice", fake=True):
+    """levels.measure's figures, or the message of the BenchError it raised."""
     folder = tmp_path / "bin"
     folder.mkdir(exist_ok=True)
     if fake:
         (folder / "ngspice").write_text(f'#!/bin/sh\nexec "{sys.executable}" "{CASES / "levels_fake_ngspice.py"}" "$@"\n')
         (folder / "ngspice").chmod(0o755)
-    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    env |= {"PATH": str(folder), "LEVELS_FAKE": mode}
-    if environment:
-        env |= {"SIGNOFF_HEADER": str(CASES / "levels_header_tt.spice"), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path / "run")}
-    return subprocess.run([sys.executable, "-m", "bolanes.levels", "sdmlp_and2_1"], cwd=ROOT, env=env, capture_output=True, text=True)
+    monkeypatch.setenv("PATH", str(folder))
+    monkeypatch.setenv("LEVELS_FAKE", mode)
+    try:
+        return levels.measure("sdmlp_and2_1", CASES / "levels_header_tt.spice", netlist, tmp_path / "run")
+    except BenchError as error:
+        return str(error)
 
 
-def test_command_prints_only_figures(tmp_path):
-    done = command(tmp_path)
-    assert done.returncode == 0, done.stderr
-    lines = done.stdout.strip().split("\n")
-    assert all(re.fullmatch(r"\w+ = -?\d+(\.\d+)?", line) for line in lines)
-    found = dict(line.split(" = ") for line in lines)
+def test_bench_gives_every_figure(tmp_path, monkeypatch):
+    found = run(tmp_path, monkeypatch)
+    assert isinstance(found, dict), found
     # every evaluation reads 1.0 V, so the low rail of an evaluation sits 0.45 V above vil
-    assert float(found["margin_mv"]) == pytest.approx(-450, abs=0.01)
-    assert float(found["margin_high_mv"]) == pytest.approx(50, abs=0.01)
-    assert float(found["inv1n_vil_v"]) == pytest.approx(0.55, abs=1e-4)
+    assert found["margin_mv"] == pytest.approx(-450, abs=0.01)
+    assert found["margin_high_mv"] == pytest.approx(50, abs=0.01)
+    assert found["inv1n_vil_v"] == pytest.approx(0.55, abs=1e-4)
     assert (tmp_path / "run" / "levels.log").is_file()
 
 
@@ -237,13 +236,10 @@ def test_command_prints_only_figures(tmp_path):
     ({"fake": False}, "ngspice is not on PATH"),
     ({"netlist": CASES / "levels_absent.spice"}, "can't read the netlist"),
     ({"netlist": CASES / "levels_no_probe.spice"}, "no net X_N"),
-    ({"environment": False}, "SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR not set"),
 ])
-def test_command_fails_without_every_value(tmp_path, arguments, message):
-    done = command(tmp_path, **arguments)
-    assert done.returncode != 0
-    assert message in done.stderr
-    assert "margin_mv" not in done.stdout
+def test_bench_fails_without_every_value(tmp_path, monkeypatch, arguments, message):
+    found = run(tmp_path, monkeypatch, **arguments)
+    assert isinstance(found, str) and message in found, found
 
 
 # against a plain ngspice deck of INV1
