@@ -36,10 +36,10 @@ extract: layout
 
 # The benches on their own, for a look at one cell's figures without the rest of sign-off.
 # Each bench and corner gets its own folder, because signoff empties its output folder
-# before every run. The runs go side by side, each bench spreading its own ngspice runs
-# over half the cores. signoff sim exits non-zero for any row that is missed or not built
-# yet, and signoff run judges those against the pending list, so here a bench fails only
-# when it printed no figures.
+# before every run. The runs go side by side, and each bench runs up to half as many
+# ngspice at once as there are cores. signoff sim exits non-zero for any row that is missed
+# or not built yet, and signoff run judges those against the pending list, so here a bench
+# fails only when it printed no figures.
 benches: build-views extract
 	@mkdir -p build/sim
 	@for cell in $(CELLS); do \
@@ -53,7 +53,8 @@ benches: build-views extract
 	status=0; \
 	for cell in $(CELLS); do \
 		for corner in $(CORNERS); do \
-			grep "^$$cell $$corner:" build/sim/$$cell-$$corner.txt || { cat build/sim/$$cell-$$corner.txt; status=1; }; \
+			grep "^$$cell $$corner: .*variance_ratio=" build/sim/$$cell-$$corner.txt \
+				|| { cat build/sim/$$cell-$$corner.txt; status=1; }; \
 		done; \
 	done; \
 	exit $$status

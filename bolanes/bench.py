@@ -18,7 +18,7 @@ EXTRACTED = pathlib.Path("build/extracted")
 
 def jobs():
     """ngspice runs side by side within one bench, which signoff itself runs beside others."""
-    return max(1, (os.cpu_count() or 2) // 2)
+    return max(1, len(os.sched_getaffinity(0)) // 2)
 
 
 def measure(cell, header, netlist, folder, vdd):
@@ -49,7 +49,7 @@ def main(argv=None):
         print(f"bench: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
     return 0
 
 

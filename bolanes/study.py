@@ -388,16 +388,17 @@ def pulses(times, volts, vdd):
 
 
 def toggles(trace, stimulus, function, vdd):
-    """Whether both outputs reach 10 percent of each rail in every cycle, each pulse in its own cycle."""
+    """Whether both outputs reach 10 percent of each rail in every cycle, each pulse rising and falling
+    back within its own cycle, so that the two rails are never high together."""
     period = 2 * stimulus.phase_ps * 1e-12
     for rail, value in (("y", 1), ("y_n", 0)):
         cycles = [cycle for cycle, high in enumerate(outputs(function, stimulus.values)) if high == value]
         found = pulses(trace["time"], trace[f"v(cell_{rail})"], vdd)
         if len(found) != len(cycles) or any(peak is None for peak, _ in found):
             return False
-        for cycle, (peak, _) in zip(cycles, found):
+        for cycle, (peak, fall) in zip(cycles, found):
             start = stimulus.start(cycle) * 1e-12
-            if not start <= peak < start + period:
+            if not start <= peak < fall < start + period:
                 return False
     return True
 

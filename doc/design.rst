@@ -482,10 +482,20 @@ The quiet currents are read over the last 100 ps of each phase, where the curren
 still falling from the evaluation. They are upper bounds of the static current, and they
 move with the arrival of the pin edges, by up to 19 percent with a second buffer.
 
-`make` runs the benches at both corners and `python3 -m bolanes.plot` draws each cell's own
-current, the kit cell's and both variances over the window into
-`build/report/CELL-CORNER.png`. `python3 -m bolanes.results` writes the figures of those
-runs into `doc/results.rst`, with the rows that a cell misses.
+`make check` runs the benches at both corners inside `signoff run`, and then
+`python3 -m bolanes.plot` draws each cell's own current, the kit cell's and both variances
+over the window into `build/report/CELL-CORNER.png`. `make results` writes the figures of
+those runs into `doc/results.rst`, with the rows that a cell misses. The benches used to run
+in `make` as well, but sign-off simulates them again, and on two cores CI cannot afford
+both.
+
+Three things about the figures that a reader should know. The energy of a window includes
+the quiet current over all of its 2 ns, up to a third of the 50 fJ at tt, so energy_ratio,
+NED and NSD depend on the phase length we chose. The skewed stimulus uses one lead and
+returns to the spacer in the order it evaluated. On AND2 at tt a lead of 200 ps or 400 ps
+gives a ratio up to 3 percent above the bench's 0.203, and the crossed spacer orders give
+0.201 and 0.132, so the bench's figure can sit a few percent under the worst case. And the
+toggle rate counts from the ideal sources' edges, so the buffer's delay is inside it.
 
 Each kind of figure has a test against a hand calculation or a second simulation in
 `tests/test_traces.py` and `tests/test_study.py`. The variance, NED and NSD are checked on
@@ -673,8 +683,13 @@ by about 0.02 per fF. The plan's
 review expected about 0.03 per fF from the start. The ratio is past 0.1 at both corners from
 4.97 fF on, so the plan asks for twice that, 9.95 fF. The cell has room for 2.77 fF next to
 X, drawn in `bolanes/generate.py` after `place.sdmlp` returns, clean in the kit's DRC and
-LVS, and that much lowers the tt figure. At 9.95 fF the cell no longer settles within the
-bench's phases at ss. The fault stays in, and `signoff/pending` lists it.
+LVS. The study's capacitor goes to VSS, while most of the drawn detour couples to Z (1.45
+fF) and Y (0.70 fF), which swing against X, and only 0.39 fF goes to VSS. The bench, run
+on the patched netlist in a copy of the tree, gives a tt ratio of 0.079 with the delay up
+from 279 to 409 ps, and at ss the cell no longer settles within the bench's phases, which
+signoff counts as no catch. So this detour would not be caught even once the clean cell
+meets the row. The fault stays in, and
+`signoff/pending` lists it.
 
 What is still open
 ------------------

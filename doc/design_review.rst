@@ -5,7 +5,8 @@ The plan's review gave ten findings, R1 to R10, a review of the revised order ga
 R15, and a later reading of the plan and the specification gave five more cases. A review
 of the change that made pins reachable and added the routed block gave C1 to C8, and a review
 of the change that enforces the forbidden arrangements gave D1 to D11. Reviews of OR2, MUX2
-and the faults gave E1 to E7, and of the floorplan on the substrate F1 to F8. This page carries every
+and the faults gave E1 to E7, of the floorplan on the substrate F1 to F8, and of the study
+benches G1 to G12. This page carries every
 one of them, what we did about it, and the test or signoff item that covers it. A finding whose part is not built yet says
 which step of the plan's order of work brings it.
 
@@ -561,7 +562,106 @@ the plan as written, and each line below says what we ran to show it.
    * - 5
      - A MUX2 skew stimulus with one pair early and two together misses the order S and B
        together, A late, which reveals S.
-     - The rule is in the bench's description (doc/design.rst): every arrival order of the
-       three pairs, each pair last alone too, on evaluation and on the spacer.
-     - not built yet: sdmlp_mux2_1 is drawn, and the variance_skew row of it in
-       signoff/pending carries the case until the skew bench comes (plan step 5)
+     - The study bench runs every order of the three pairs and each pair last alone, nine
+       runs, on evaluation and in the same order on the spacer (doc/design.rst, Study
+       bench). The worst is S first, then A, then B, 0.237 at tt.
+     - bolanes/study.py (arrival_orders) with tests/test_study.py; the MUX2 variance_skew
+       row in signoff/pending carries the miss
+
+Findings of the review of the study benches
+-------------------------------------------
+
+One reviewer who had no part in the change read the issue, the plan's sections on the
+benches and the faults, findings R4 to R7 and R10, and the change. The reviewer ran the
+unit tests against mutations of the bench, single decks of the bench at both corners, the
+rail fault's patch with `signoff extract` and the bench in a copy of the tree, and the
+bench with other leads, crossed spacer orders and a second driver. A whole `signoff run`,
+`.ci/run` and timing on two cores were not run in the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix, or why none
+     - covered by
+   * - G1
+     - high
+     - The docs cited doc/results.rst and studies/driver_stages.txt, which the change did
+       not hold yet, and the comment on the driver said that a second buffer moves no
+       figure by more than a few tenths of a percent, where XOR2's ratio moves 1.9 percent
+       at tt.
+     - Both files are committed with the change. The comment and doc/design.rst (Study
+       bench) give the driver study's largest differences, 2.9 percent on a ratio.
+     - studies/driver_stages.txt
+   * - G2
+     - high
+     - Dropping the pin currents from the cell's or the kit's own current passed every
+       test, while on the real traces it turns AND2 at ss from 0.088 to 0.110.
+     - A fake cell that passes charge from a pin, with its variance checked against a hand
+       value for the cell and for the kit.
+     - tests/test_study.py
+   * - G3
+     - medium
+     - A skew figure twice too large, a skewed run with no skew, and run_figures without
+       its settle checks all passed every test.
+     - A fake-deck test of skew_figures against a hand value, and tests that run_figures
+       fails on a cell and on a kit cell that do not settle.
+     - tests/test_study.py
+   * - G4
+     - medium
+     - The toggle check passed a rail still high 100 ps into the next evaluation while the
+       other rail evaluated.
+     - Each pulse must now rise to 90 percent and fall below 10 percent within its own
+       cycle.
+     - bolanes/study.py (toggles) with tests/test_study.py
+   * - G5
+     - medium
+     - The rail fault's detour couples mostly to Z and Y, and on the patched cell the tt
+       ratio falls to 0.079 while the ss bench fails to settle, which the docs did not say.
+     - doc/design.rst (Faults) and the pending row give the patched figures and say that
+       this detour would not be caught even with a clean cell that meets the row.
+     - bolanes:faults:rail_lengthened in signoff/pending
+   * - G6
+     - medium
+     - Under `taskset -c 0,1` the bench took four ngspice runs at a time from
+       os.cpu_count(), and MUX2's bench risked signoff's 30 minute time-out.
+     - The bench takes half the cores it may run on, and each bench may run 60 minutes.
+     - the closing note's run of `.ci/run` on two cores
+   * - G7
+     - medium
+     - `make benches` passed when a bench command exited 1, because signoff sim still
+       prints a line that starts with the cell and corner.
+     - The target now wants the variance_ratio figure on that line.
+     - the Makefile
+   * - G8
+     - low
+     - On AND2 at tt, leads of 200 and 400 ps give 0.207 and 0.209 against the bench's
+       0.203, and the spacer orders are never crossed.
+     - Not changed. doc/design.rst (Study bench) gives these figures, so a reader knows the
+       skew figure can sit a few percent under the worst case. No verdict turns on it
+       today.
+     - listed in the closing note
+   * - G9
+     - low
+     - Text still said that `make` runs the benches.
+     - doc/design.rst, .ci/run and the Makefile now say `make check`.
+     - the docs
+   * - G10
+     - low
+     - Four decimals let 0.10004 print as 0.1000 and meet a bound of 0.1.
+     - The bench prints six significant digits.
+     - bolanes/bench.py with tests/test_study.py
+   * - G11
+     - low
+     - A test called study.columns with a Setup, which worked only by accident.
+     - The test passes the function.
+     - tests/test_study.py
+   * - G12
+     - low
+     - The energy of a window includes its quiet current, so energy_ratio and NED depend on
+       the phase length.
+     - doc/design.rst (Study bench) says so. The stretch rows stay as they are.
+     - the docs

@@ -21,7 +21,7 @@ PS = 1e-12
 
 # the fake cells of tests/cases: time constants with the bench's 5 fF load, and capacitances
 TAU_Y_PS = 5.0e3 * 20e-15 / PS
-TAU_Y_N_PS = 8.2e3 * 20e-15 / PS
+TAU_Y_N_PS = 7.8e3 * 20e-15 / PS
 TAU_KIT_PS = 4.0e3 * 15e-15 / PS
 OUTPUT_F = 20e-15
 KIT_OUTPUT_F = 15e-15
@@ -102,6 +102,7 @@ TOGETHER = study.Stimulus(study.every_transition("and2"), 1000, {})
 EXPECTED = study.outputs("and2", TOGETHER.values)
 Y_CYCLE = EXPECTED.index(1)
 Y_N_CYCLE = EXPECTED.index(0)
+SETUP = study.Setup("sdmlp_and2_1", "and2", [], "sg13g2_and2_1", [], [], HEADER, [], pathlib.Path("."), VDD, 4)
 
 
 # stimulus
@@ -192,7 +193,7 @@ def test_the_deck_connects_each_port_by_name(extracted, tmp_path):
     assert "Vcell_a_n pin_cell_a_n cell_a_n 0" in deck
     assert "Vcell_vdd vdd cell_vdd 0" in deck and "Vkit_vdd vdd kit_vdd 0" in deck
     assert f".tran 5.000p {TOGETHER.stop_ps:.2f}p 0 5.000p" in deck
-    assert f"wrdata trace.txt {' '.join(study.columns(setup)[1:])}" in deck
+    assert f"wrdata trace.txt {' '.join(study.columns(setup.function)[1:])}" in deck
     alone = study.deck(setup, TOGETHER, "alone", kit=False, step_ps=2.5)
     assert "Xkit" not in alone and "kit" not in alone.split("wrdata")[1] and ".tran 2.500p" in alone
 
@@ -330,6 +331,30 @@ def test_kit_settled_at_its_limits(cycle, level, fails):
             study.kit_settled(trace, TOGETHER, "and2", VDD)
     else:
         study.kit_settled(trace, TOGETHER, "and2", VDD)
+
+
+def end_of_kit_cycle(cycle):
+    return TOGETHER.start(cycle + 1) - study.CHECK_BEFORE_PS
+
+
+@pytest.mark.parametrize("column, at, level, message", [
+    ("v(cell_y)", end_of_evaluation(Y_CYCLE), 0.9 * VDD - 0.001, "Y is at 1.349 V at the end of the evaluation"),
+    ("v(cell_y)", end_of_evaluation(Y_CYCLE), 0.9 * VDD + 0.001, None),
+    ("v(cell_y_n)", end_of_spacer(Y_N_CYCLE), 0.1 * VDD + 0.001, "Y_N is at 0.151 V at the end of the spacer"),
+    ("v(kit_x)", end_of_kit_cycle(Y_CYCLE), 0.9 * VDD - 0.001, "the kit's output is at 1.349 V"),
+    ("v(kit_x)", end_of_kit_cycle(Y_CYCLE), 0.9 * VDD + 0.001, None),
+    ("v(kit_x)", end_of_kit_cycle(Y_N_CYCLE), 0.1 * VDD + 0.001, "the kit's output is at 0.151 V"),
+])
+def test_figures_are_taken_only_when_the_cell_and_the_kit_settle(column, at, level, message):
+    trace = held(dual_rail(TOGETHER, "and2"), column, at, level)
+    # every current at zero, so that a trace that got past the checks would give figures
+    zero = numpy.zeros(len(trace["time"]))
+    trace = {name: trace.get(name, zero) for name in study.columns("and2")}
+    if message:
+        with pytest.raises(BenchError, match=message):
+            study.run_figures(trace, TOGETHER, SETUP)
+    else:
+        assert study.run_figures(trace, TOGETHER, SETUP)[:2] == (0.0, 0.0)
 
 
 # delays
@@ -486,17 +511,38 @@ def test_a_glitch_in_a_cycle_of_the_other_value_counts_from_ten_percent(level, p
 
 
 PERIOD = 2 * TOGGLE.phase_ps
+# A pulse's 8 ps ramps are read on 1 ps samples: it is at 90 percent from the sample at the
+# top corner and under 10 percent from the sample one edge after the fall corner.
+LAST_LAG = PERIOD - TOGGLE.phase_ps - PULSE_EDGE
 
 
 @pytest.mark.parametrize("lag, passes", [
     (-PULSE_EDGE - 1, False),            # 90 percent 1 ps before its cycle starts
     (-PULSE_EDGE, True),                 # at the start
-    (PERIOD - PULSE_EDGE - 1, True),     # 1 ps before its cycle ends
-    (PERIOD - PULSE_EDGE + 1, False),    # 1 ps into the next cycle
+    (LAST_LAG - 1, True),                # under 10 percent 1 ps before its cycle ends
+    (LAST_LAG + 1, False),               # 1 ps after
+    (PERIOD - PULSE_EDGE - 1, False),    # 90 percent 1 ps before its cycle ends, and down in the next
     (1.2 * PERIOD, False),               # well into the next cycle
 ])
-def test_each_pulse_must_reach_ninety_percent_in_its_own_cycle(lag, passes):
+def test_each_pulse_must_rise_and_fall_back_within_its_own_cycle(lag, passes):
     assert study.toggles(pulse_trace(TOGGLE, toggle_pulses(lag)), TOGGLE, "and2", VDD) is passes
+
+
+@pytest.mark.parametrize("rail, cycle, past_end, passes", [
+    ("y", 6, -PULSE_EDGE - 1, True),     # under 10 percent 1 ps before Y_N's evaluation
+    ("y", 6, -PULSE_EDGE + 1, False),    # 1 ps into it
+    ("y", 6, 100, False),                # still at VDD 100 ps into it
+    ("y_n", 5, -PULSE_EDGE - 1, True),
+    ("y_n", 5, -PULSE_EDGE + 1, False),
+    ("y_n", 5, 100, False),
+])
+def test_a_rail_must_be_low_before_the_other_rail_evaluates(rail, cycle, past_end, passes):
+    value = 1 if rail == "y" else 0
+    assert EXPECTED[cycle] == value and EXPECTED[cycle + 1] == 1 - value
+    pulses = toggle_pulses()
+    pulse = next(pulse for pulse in pulses[rail] if pulse[0] == TOGGLE.start(cycle))
+    pulse[2] = TOGGLE.start(cycle + 1) + past_end
+    assert study.toggles(pulse_trace(TOGGLE, pulses), TOGGLE, "and2", VDD) is passes
 
 
 @pytest.mark.parametrize("first", [0.1 * VDD + 0.001, 0.5 * VDD])
@@ -531,7 +577,8 @@ def test_highest_passing_is_the_highest_below_the_first_failure(rates, passed, e
 
 def fake_run(limit_mhz, beyond="short", calls=None):
     """A `run` for toggle_rate whose outputs follow every cycle up to limit_mhz. Beyond it
-    they reach only 80 percent of VDD (short), or Y_N stays high from its last pulse (stuck)."""
+    they reach only 80 percent of VDD (short), Y_N stays high from its last pulse (stuck), or
+    Y's first pulse stays at VDD 100 ps into the next cycle, in which Y_N evaluates (late)."""
     def run(stimulus, name, kit, step_ps):
         mhz = 1e6 / (2 * stimulus.phase_ps)
         if calls is not None:
@@ -541,13 +588,14 @@ def fake_run(limit_mhz, beyond="short", calls=None):
             if beyond == "short":
                 for pulse in pulses["y"] + pulses["y_n"]:
                     pulse[1] = 0.8 * VDD
+            elif beyond == "late":
+                pulses["y"][0][2] = stimulus.start(EXPECTED.index(1) + 1) + 100
             else:
                 pulses["y_n"][-1][3] = VDD
         return pulse_trace(stimulus, pulses, step_ps)
     return run
 
 
-SETUP = study.Setup("sdmlp_and2_1", "and2", [], "sg13g2_and2_1", [], [], HEADER, [], pathlib.Path("."), VDD, 4)
 SECOND = [1273.6, 1358.1, 1442.7, 1527.2, 1611.8, 1696.3, 1780.9, 1865.4]
 
 
@@ -583,8 +631,9 @@ def test_toggle_rate_fails_outside_the_first_round(limit, message):
         study.toggle_rate(SETUP, fake_run(limit))
 
 
-def test_a_rate_at_which_an_output_stays_high_only_fails_that_rate():
-    assert study.toggle_rate(SETUP, fake_run(1300, beyond="stuck")) == 1273.6
+@pytest.mark.parametrize("beyond", ["stuck", "late"])
+def test_a_rate_at_which_an_output_stays_high_only_fails_that_rate(beyond):
+    assert study.toggle_rate(SETUP, fake_run(1300, beyond=beyond)) == 1273.6
 
 
 # the worst arrival order
@@ -718,7 +767,7 @@ def test_delays_agree_with_plain_meas_and_the_rc(fake, skew):
     assert spacer == pytest.approx(worst["sp"], abs=0.01)
     assert kit == pytest.approx(worst["kit"], abs=0.01)
 
-    # the slower output, Y_N, is an RC of 164 ps switched within a time step of the input's
+    # the slower output, Y_N, is an RC of 156 ps switched within a time step of the input's
     # midpoint: VDD/2 after ln 2 time constants, 10 percent after ln 10
     assert evaluation == pytest.approx(TAU_Y_N_PS * math.log(2), abs=5)
     assert spacer == pytest.approx(TAU_Y_N_PS * math.log(10), abs=5)
@@ -739,9 +788,23 @@ def test_toggle_rate_agrees_with_a_serial_sweep_and_the_rc(fake):
     assert passed == sorted(passed, reverse=True) and passed[0] and not passed[-1]
     best = max(mhz for mhz, ok in zip(sweep, passed) if ok)
     assert best - step <= rate <= best
-    # the first pulse of Y_N starts from 0 V, and the switch holds it on for one phase:
-    # it reaches 90 percent when the phase is at least ln 10 time constants
-    limit = 1e6 / (2 * TAU_Y_N_PS * math.log(10))
+
+    # Y_N's switches turn over when its pins cross 0.76 V, 25.3 ps into their 50 ps ramp and
+    # 4 ps later behind the driver's 2 k and the pin's 2 fF. So Y_N charges for one phase T
+    # from switch_ps after its cycle starts, and discharges from switch_ps after its spacer
+    # starts. Its first pulse starts from 0 V and reaches 90 percent if T >= tau ln 10.
+    # Y_N is high in cycles 0 to 5 in a row, each pulse charging from what the last left, so
+    # there it peaks at VDD / (1 + exp(-T / tau)) and falls back to 10 percent within its
+    # cycle if switch_ps + tau ln(10 / (1 + exp(-T / tau))) <= T.
+    switch_ps, tau = 25.3 + 4.0, TAU_Y_N_PS
+    phase = tau * math.log(10)
+    for _ in range(50):
+        phase = max(tau * math.log(10), switch_ps + tau * math.log(10 / (1 + math.exp(-phase / tau))))
+    limit = 1e6 / (2 * phase)
+    # The bench sees the fall on the first sample under 10 percent, up to a hundredth of the
+    # period late, so its rate lies up to 2 percent under the limit. Y_N's 7.8 k puts the
+    # limit, 1333 MHz, further than that from the sweep's rates and the bench's.
+    assert limit == pytest.approx(1333, abs=1)
     assert best <= limit < best + step
     assert rate <= limit
 
@@ -754,6 +817,57 @@ def test_a_working_cell_gives_every_figure(fake, together):
     assert found["delay_ratio"] == pytest.approx(found["delay_ps"] / found["kit_delay_ps"])
     assert found["energy_ratio"] == pytest.approx(found["energy_fj"] / found["kit_energy_fj"])
     assert 0 <= found["ned"] < 0.01 and 0 <= found["nsd"] < 0.01
+
+
+# ngspice on a fake cell whose current flows through its pins
+
+# currents of the paths in study_cell_pins.spice and study_kit_pins.spice, in uA
+PIN_A_UA, PIN_A_N_UA, SUPPLY_B_UA, A_FIRST_UA = 250.0, 125.0, 200.0, 250.0
+KIT_PIN_A_UA, KIT_SUPPLY_B_UA = 300.0, 150.0
+
+
+@pytest.fixture(scope="module")
+def pins(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("extracted_pins")
+    shutil.copy(CASES / "study_kit_pins.spice", folder / "sg13g2_and2_1.spice")
+    shutil.copy(CASES / "study_buf.spice", folder / "sg13g2_buf_1.spice")
+    run = tmp_path_factory.mktemp("study_pins") / "run"
+    return study.prepare("sdmlp_and2_1", HEADER, CASES / "study_cell_pins.spice", folder, run, VDD, jobs=2)
+
+
+def test_the_variance_counts_the_current_into_every_rail(pins):
+    stimulus = study.together("and2")
+    found = study.main_figures(study.simulate(pins, stimulus, "together"), stimulus, pins)
+
+    # Each window evaluates one value, whose paths draw a fixed current once its edges are
+    # done, and the variance over the windows peaks there. The VDD current alone would give
+    # 10000 uA2 for the cell and 5625 for the kit, the true rails without the false ones 25625.
+    values = stimulus.values[1:]
+    cell = numpy.var([SUPPLY_B_UA * value["B"] + (PIN_A_UA if value["A"] else PIN_A_N_UA) for value in values])
+    kit = numpy.var([KIT_SUPPLY_B_UA * value["B"] + KIT_PIN_A_UA * value["A"] for value in values])
+    assert (cell, kit) == (13906.25, 28125.0)
+    assert found["variance_ua2"] == pytest.approx(cell, rel=0.01)
+    assert found["kit_variance_ua2"] == pytest.approx(kit, rel=0.01)
+    assert found["variance_ratio"] == pytest.approx(cell / kit, rel=0.01)
+
+
+def test_a_skewed_order_is_measured_on_its_own_run(pins):
+    def run(stimulus, name, kit=True, step_ps=study.STEP_PS):
+        return study.simulate(pins, stimulus, name, kit, step_ps)
+
+    ratio, cell, kit = study.skew_figures(run, pins, (("A",), ("B",)), 200)
+
+    # For the first 200 ps of each evaluation A holds its value and the B pair is still low,
+    # so the A-first path draws beside A's rail and B's supply path does not yet. Pairs that
+    # arrive together give 13906 uA2. The kit's pins change one after the other, which only
+    # holds the same four values in another order over the windows.
+    values = study.every_transition("and2")[1:]
+    hand = numpy.var([PIN_A_UA + A_FIRST_UA if value["A"] else PIN_A_N_UA for value in values])
+    kit_hand = numpy.var([KIT_SUPPLY_B_UA * value["B"] + KIT_PIN_A_UA * value["A"] for value in values])
+    assert (hand, kit_hand) == (35156.25, 28125.0)
+    assert cell == pytest.approx(hand, rel=0.01)
+    assert kit == pytest.approx(kit_hand, rel=0.01)
+    assert ratio == pytest.approx(hand / kit_hand, rel=0.01)
 
 
 # ngspice that fails
@@ -824,7 +938,7 @@ def test_command_prints_the_levels_and_study_figures(tmp_path):
     done = command(tmp_path)
     assert done.returncode == 0, done.stderr
     lines = done.stdout.strip().split("\n")
-    assert all(re.fullmatch(r"\w+ = -?\d+(\.\d+)?", line) for line in lines), done.stdout
+    assert all(re.fullmatch(r"\w+ = -?\d+(\.\d+)?(e[-+]\d+)?", line) for line in lines), done.stdout
     found = {name: float(value) for name, value in (line.split(" = ") for line in lines)}
     # Z inverts X with 1.5 V / (1 + exp(40 (x - 0.75))), whose gain is -1 at 0.75 V - 0.1015 V
     assert found["margin_mv"] == pytest.approx(648.5, abs=0.5)

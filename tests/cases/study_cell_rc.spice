@@ -4,7 +4,7 @@
 * function is above 0.76 V, and another discharges it to VSS while it is below 0.74 V,
 * so with the bench's 5 fF load each output is an RC of known time constant:
 *   Y    5.0 k * (15 fF + 5 fF) = 100 ps
-*   Y_N  8.2 k * (15 fF + 5 fF) = 164 ps
+*   Y_N  7.8 k * (15 fF + 5 fF) = 156 ps
 * Every output charge draws C * VDD^2 = 20 fF * 1.5 V^2 = 45 fJ from VDD, and each input
 * pin carries 2 fF to VSS. Z and Z_N invert X and X_N (gain -1 at 0.648 V and 0.852 V),
 * so that the levels bench can run on the same cell.
@@ -27,6 +27,6 @@ CB B VSS 2f
 CBN B_N VSS 2f
 .model fake_up_y sw vt=0.75 vh=0.01 ron=5k roff=1e12
 .model fake_down_y sw vt=-0.75 vh=0.01 ron=5k roff=1e12
-.model fake_up_yn sw vt=0.75 vh=0.01 ron=8.2k roff=1e12
-.model fake_down_yn sw vt=-0.75 vh=0.01 ron=8.2k roff=1e12
+.model fake_up_yn sw vt=0.75 vh=0.01 ron=7.8k roff=1e12
+.model fake_down_yn sw vt=-0.75 vh=0.01 ron=7.8k roff=1e12
 .ends sdmlp_and2_1
