@@ -6,7 +6,6 @@ import concurrent.futures
 import dataclasses
 import itertools
 import math
-import os
 import pathlib
 
 import numpy
@@ -62,7 +61,6 @@ class Stimulus:
     values: list
     phase_ps: float
     arrival_ps: dict
-    spacer: bool = True
 
     def start(self, cycle):
         return LEAD_PS + 2 * self.phase_ps * cycle
@@ -199,7 +197,7 @@ def deck(setup, stimulus, title, kit=True, step_ps=STEP_PS):
 
     if kit:
         _, pins, output = COUNTERPARTS[setup.function]
-        lines += [f"* kit counterpart, the same values with no spacer", "Vkit_vdd vdd kit_vdd 0"]
+        lines += ["* kit counterpart, the same values with no spacer", "Vkit_vdd vdd kit_vdd 0"]
         nodes = {output: "kit_x", "VDD": "kit_vdd", "VSS": "0"}
         for name in inputs(setup.function):
             lines += driven(f"kit_{name.lower()}", kit_edges(stimulus, name, vdd), setup)

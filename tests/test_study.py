@@ -238,7 +238,7 @@ def test_own_current_and_power_add_the_supply_and_every_pin():
                                                                               -1.2 * 1e-6 + 0.0 * 5e-6 + 1.0 * 1e-6])
 
 
-# variance, energy, NED and NSD by hand
+# variance, energy, NED and NSD against closed forms
 
 def bumps(stimulus, times, at_ps, amplitudes):
     """A triangle of 100 ps on either side of at_ps in each window, as high as its amplitude."""

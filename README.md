@@ -43,8 +43,9 @@ whose last line is the verdict. signoff runs every cell's bench at the tt and ss
 there, the levels bench and the study bench that compares each cell with its nearest kit
 cell, and `make check` then draws each cell's current traces. It fails when a unit test
 fails or signoff exits non-zero. CI runs the same command through `.ci/run`, which installs
-what it uses and checks that every tool is on PATH first. The benches take about 50
-core-minutes, most of them MUX2's.
+what it uses and checks that every tool is on PATH first. The benches take about 45
+core-minutes, most of them MUX2's, and the whole of `make check` about 25 minutes on two
+cores.
 
 | result | where |
 |---|---|
