@@ -9,7 +9,10 @@ import pathlib
 import re
 import subprocess
 
-from bolanes import schematic
+import numpy
+
+from bolanes import schematic, traces
+from bolanes.traces import NUMBER
 
 # value of the true rail Y for each Table I function the bench knows
 FUNCTIONS = {
@@ -33,7 +36,6 @@ SWEEP_STEP = "1m"
 
 FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|unable to open|"
                      r"could not find|unknown subckt|too (few|many) parameters", re.I)
-NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
 
 class BenchError(Exception):
@@ -156,17 +158,11 @@ def read_measures(text, names):
 
 def read_table(text, columns):
     """Rows of floats from a wrdata file whose header names the columns."""
-    lines = [line.split() for line in text.split("\n") if line.strip()]
-    if not lines or [word.lower() for word in lines[0]] != columns:
-        raise BenchError(f"the table does not start with the columns {' '.join(columns)}")
-    rows = []
-    for words in lines[1:]:
-        if len(words) != len(columns) or not all(NUMBER.fullmatch(word) for word in words):
-            raise BenchError(f"unreadable row in the table: {' '.join(words)!r}")
-        rows.append([float(word) for word in words])
-    if len(rows) < 3:
-        raise BenchError("the table has fewer than three rows")
-    return rows
+    try:
+        table = traces.read(text, columns)
+    except traces.TraceError as error:
+        raise BenchError(str(error)) from None
+    return numpy.column_stack([table[column.lower()] for column in columns]).tolist()
 
 
 # INV1 transfer

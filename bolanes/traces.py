@@ -66,6 +66,7 @@ def peak_variance(rows):
 
 def crossing(times, volts, level, rising, start, stop):
     """The first time in [start, stop) at which the trace crosses `level` in the given sense, or None."""
+    times, volts = numpy.asarray(times), numpy.asarray(volts)
     inside = numpy.nonzero((times[1:] >= start) & (times[:-1] < stop))[0]
     for index in inside:
         v0, v1 = volts[index], volts[index + 1]

@@ -12,7 +12,9 @@ import shutil
 import subprocess
 import sys
 
-from bolanes import levels
+import numpy
+
+from bolanes import levels, traces
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CELL = "sdmlp_and2_1"
@@ -141,16 +143,6 @@ def simulate(text, folder):
         raise StudyError(f"{folder / 'trace.txt'}: {error}") from None
 
 
-def crossing(times, volts, level, rising, start, stop):
-    """First time in [start, stop) where the trace crosses `level` in the given direction, or None."""
-    for t0, t1, v0, v1 in zip(times, times[1:], volts, volts[1:]):
-        if (v0 < level <= v1) if rising else (v0 > level >= v1):
-            at = t0 + (t1 - t0) * (level - v0) / (v1 - v0)
-            if start <= at < stop:
-                return at
-    return None
-
-
 def peak(times, values, start, stop):
     """(largest value, its time) within [start, stop)."""
     inside = [(value, time) for time, value in zip(times, values) if start <= time < stop]
@@ -160,11 +152,11 @@ def peak(times, values, start, stop):
 
 
 def phase(rows, rising, start, stop):
-    times = [row[0] for row in rows]
-    own = [sum(row[3:]) for row in rows]
+    table = numpy.array(rows)
+    times, own = table[:, 0], table[:, 3:].sum(axis=1)
     found = {}
     for column, name in ((1, "y"), (2, "y_n")):
-        found[name] = crossing(times, [row[column] for row in rows], VDD / 2, rising, start, stop)
+        found[name] = traces.crossing(times, table[:, column], VDD / 2, rising, start, stop)
     current, at = peak(times, own, start, stop)
     to_ps = lambda value: None if value is None else value * 1e12
     return Phase(to_ps(found["y"]), to_ps(found["y_n"]), current * 1e6, at * 1e12)

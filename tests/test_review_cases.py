@@ -4,6 +4,7 @@ import subprocess
 
 import pytest
 
+from bolanes import traces
 from studies import early_evaluation
 from studies import input_pair_capacitance as capacitance
 from studies.early_evaluation import StudyError
@@ -63,13 +64,13 @@ def test_a_missing_netlist_fails(tmp_path):
     ([1.5, 1.0, 0.5, 0.0], True, None),
 ])
 def test_crossing(volts, rising, expected):
-    assert early_evaluation.crossing([0.0, 1.0, 2.0, 3.0], volts, 0.75, rising, 0.0, 4.0) == expected
+    assert traces.crossing([0.0, 1.0, 2.0, 3.0], volts, 0.75, rising, 0.0, 4.0) == expected
 
 
 @pytest.mark.parametrize("start, expected", [(0.49, 0.5), (0.51, 2.5)])
 def test_crossing_ignores_what_lies_before_the_window(start, expected):
     volts = [0.0, 1.5, 0.0, 1.5]
-    assert early_evaluation.crossing([0.0, 1.0, 2.0, 3.0], volts, 0.75, True, start, 4.0) == expected
+    assert traces.crossing([0.0, 1.0, 2.0, 3.0], volts, 0.75, True, start, 4.0) == expected
 
 
 @pytest.mark.parametrize("values, expected", [([1.0, 3.0, 2.0], (3.0, 1.0)), ([3.0, 1.0, 2.0], (3.0, 0.0))])
