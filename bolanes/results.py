@@ -92,8 +92,9 @@ def stretch_rows():
 
 
 def table(corner, cells, figures, area):
-    header = ["cell", "kit counterpart", "variance (uA2)", "variance ratio", "skewed ratio", "delay (ps)",
-              "spacer (ps)", "energy (fJ)", "NED", "NSD", "toggle (MHz)", "margin (mV)", "area (um2)"]
+    header = ["cell", "kit counterpart", "variance (uA2)", "variance ratio", "skewed ratio (lead of the slowest delay)",
+              "delay (ps)", "spacer (ps)", "energy (fJ)", "NED", "NSD", "toggle (MHz)",
+              "margin (mV, levels bench, 2 ns phases)", "area (um2)"]
     lines = [f".. list-table:: {corner}", "   :header-rows: 1", ""]
     lines.append("   * - " + "\n     - ".join(header))
     for cell in cells:
@@ -153,6 +154,10 @@ def write(runs, out, cells, corners):
         "netlists that `signoff extract` writes from both layouts. doc/design.rst (Study bench) says",
         "how each figure is taken. Where a column holds two numbers, the first is ours and the second",
         "the kit cell's. The area is the Liberty area of each cell.",
+        "",
+        "The margin comes from the levels bench, whose phases last twice as long as the study bench's,",
+        "and the skewed ratio holds for the one lead the bench uses. doc/design.rst (Levels bench and",
+        "Study bench) says how each moves with shorter phases and other leads.",
         "",
         "The figures are those of the benches in `signoff run signoff/bolanes.toml`, which `make",
         "check` ran on this commit. Each run is in build/signoff/bolanes/spec/CELL/CORNER, and `make",

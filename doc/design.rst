@@ -410,9 +410,18 @@ on the netlist that `signoff extract` writes. That command runs the levels bench
 `bolanes/levels.py`, and the study bench below side by side and prints both sets of
 figures. One transient with a 5 ps maximum step visits every ordered pair
 of input values, with a spacer before each evaluation, so each rail is read after a 1 and
-after a 0. A DC sweep of INV1 in the same extracted netlist, with X forced, gives its two
-gain -1 points. margin_mv is the smallest distance from any X or X_N level to its own
-INV1's points, and the specification asks for at least 40 mV.
+after a 0. Ideal sources with 50 ps edges drive the pins, and each evaluation and each
+spacer lasts 2 ns. A DC sweep of INV1 in the same extracted netlist, with X forced, gives
+its two gain -1 points. margin_mv is the smallest distance from any X or X_N level to its
+own INV1's points, and the specification asks for at least 40 mV.
+
+The margin belongs to that phase length. The pre-discharge pair pulls X down slowly, so
+the low level after a 1 sits higher and the margin shrinks as the phases get shorter. With
+the study bench's 1 ns phases, inputs through sg13g2_buf_1 and 5 fF on each output rail,
+every cell is under 40 mV at ss and fails the margin row. The margin that
+`doc/results.rst` prints is this bench's, with 2 ns phases, and no bench of ours reads it at
+the specification's 300 MHz. The toggle rate asks only that the output rails swing fully,
+so it does not say that the margin holds at that rate.
 
 .. list-table::
    :header-rows: 1
@@ -421,64 +430,65 @@ INV1's points, and the specification asks for at least 40 mV.
      - corner
      - margin_mv
      - low side, high side (mV)
-     - X high, X low after a 1 (V)
+     - lowest high, highest low level of X and X_N (V)
      - INV1 gain -1 points (V)
    * - sdmlp_and2_1
      - tt
-     - 108.1
-     - 108.1, 166.0
-     - 1.019, 0.528
+     - 108.4
+     - 108.4, 165.8
+     - 1.015, 0.529
      - 0.637, 0.849
    * - sdmlp_and2_1
      - ss
-     - 71.3
-     - 71.3, 104.3
-     - 0.875, 0.506
+     - 73.0
+     - 73.0, 104.8
+     - 0.872, 0.512
      - 0.585, 0.767
    * - sdmlp_or2_1
      - tt
-     - 104.1
-     - 104.1, 163.0
-     - 1.012, 0.533
+     - 108.6
+     - 108.6, 166.3
+     - 1.015, 0.529
      - 0.637, 0.849
    * - sdmlp_or2_1
      - ss
-     - 66.1
-     - 66.1, 99.9
-     - 0.867, 0.519
+     - 72.5
+     - 72.5, 105.2
+     - 0.872, 0.513
      - 0.585, 0.767
    * - sdmlp_xor2_1
      - tt
-     - 100.9
-     - 100.9, 161.8
-     - 1.011, 0.535
+     - 105.4
+     - 105.4, 163.5
+     - 1.012, 0.532
      - 0.637, 0.849
    * - sdmlp_xor2_1
      - ss
-     - 59.6
-     - 59.6, 97.7
-     - 0.865, 0.522
+     - 69.4
+     - 69.4, 102.1
+     - 0.869, 0.516
      - 0.585, 0.767
    * - sdmlp_mux2_1
      - tt
-     - 104.0
-     - 104.0, 163.4
-     - 1.012, 0.533
+     - 106.9
+     - 106.9, 164.7
+     - 1.014, 0.530
      - 0.637, 0.849
    * - sdmlp_mux2_1
      - ss
-     - 63.5
-     - 63.5, 100.3
-     - 0.867, 0.520
+     - 71.2
+     - 71.2, 103.4
+     - 0.871, 0.514
      - 0.585, 0.767
 
-These come from `signoff sim signoff/bolanes.toml CELL --corner CORNER` on the extracted
-netlists of this commit, the runs that `make` repeats.
+These come from the levels benches of the `signoff run` that `make check` ran for
+`doc/results.rst`, which prints the same margins. `signoff sim signoff/bolanes.toml CELL
+--corner CORNER` repeats one of them.
 
 The low side sets the margin everywhere. After a 1 the pre-discharge pair leaves X near
 0.53 V at tt, where INV1 starts to switch at 0.64 V. The plan's schematic study gave 119 mV
-and 87 mV on the low side, and the extracted cells come out 11 to 18 mV under it at tt and
-16 to 27 mV under it at ss.
+and 87 mV on the low side, and the extracted cells come out 10 to 14 mV under it at tt and
+14 to 18 mV under it at ss.
 
 Study bench
 -----------
@@ -590,10 +600,13 @@ both.
 Three things about the figures that a reader should know. The energy of a window includes
 the quiet current over all of its 2 ns, up to a third of the 50 fJ at tt, so energy_ratio,
 NED and NSD depend on the phase length we chose. The skewed stimulus uses one lead and
-returns to the spacer in the order it evaluated. On AND2 at tt a lead of 200 ps or 400 ps
-gives a ratio up to 3 percent above the bench's 0.203, and the crossed spacer orders give
-0.201 and 0.132, so the bench's figure can sit a few percent under the worst case. And the
-toggle rate counts from the ideal sources' edges, so the buffer's delay is inside it.
+returns to the spacer in the order it evaluated, and its figure holds for that lead. In
+the runs of commit e04903d on the one-row substrate AND2 at tt, leads of 200 and 400 ps
+gave a ratio up to 3 percent above that bench's 0.203, and the crossed spacer orders gave
+0.201 and 0.132. XOR2's ratio, with its pairs 10 to 25 ps apart, is over 0.1 at tt and ss,
+as with the pairs together, so its low skewed ratio in `doc/results.rst` does not make it
+insensitive to skew. And the toggle rate counts from the ideal sources' edges, so the
+buffer's delay is inside it.
 
 Each kind of figure has a test against a hand calculation or a second simulation in
 `tests/test_traces.py` and `tests/test_study.py`. The variance, NED and NSD are checked on
@@ -809,11 +822,14 @@ and area but no timing tables, so signoff's liberty and arcs items for these cel
 the characteriser, and so do the input capacitances that our placeholder misses by more
 than signoff allows (the data pins of all four cells and MUX2's select pair). The study
 bench measures the variance, skew, toggle, margin and stretch rows of every cell. The
-toggle and margin rows pass. Every cell misses the variance row at tt, MUX2 at ss too, and
-every cell but XOR2 misses the skew row, as `doc/results.rst` lists. The pair rows wait
-for the pair bench, and the rail fault cannot be caught while the variance row fails. The
-list in `signoff/pending` names each of them with its reason and cause, and the
-specification's rows for the cells not drawn yet.
+toggle row passes, and so does the margin row with the levels bench's 2 ns phases. Every
+cell misses the variance row at tt, MUX2 at ss too, and every cell but XOR2 misses the skew
+row, as `doc/results.rst` lists. XOR2 meets the skew row with the bench's lead only. Every
+drawn cell also misses the pair row on an input pair, whose two nets differ by up to 0.453
+fF (XOR2's B/B_N in `studies/input_pair_capacitance.txt`), because the router does not
+match pairs yet. The rail fault cannot be caught while the variance row fails. The list in
+`signoff/pending` names each of them with its reason and cause, and the specification's
+rows for the cells not drawn yet.
 
 Rules the later parts must keep, from a second review of the plan:
 

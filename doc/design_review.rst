@@ -7,9 +7,10 @@ of the change that made pins reachable and added the routed block gave C1 to C8,
 of the change that enforces the forbidden arrangements gave D1 to D11. Reviews of OR2, MUX2
 and the faults gave E1 to E7, of the floorplan on the substrate F1 to F8, and of the study
 benches G1 to G12. The plan's review of the island's return gave I1 to I4, and the review of
-the two-row cells H1 onwards. This page carries every
-one of them, what we did about it, and the test or signoff item that covers it. A finding whose part is not built yet says
-which step of the plan's order of work brings it.
+the two-row cells H1 to H5. J1 corrects five statements of the documents. This page
+carries every one of them, what we did about it, and the test or signoff item that covers
+it. A finding whose part is not built yet says which step of the plan's order of work
+brings it.
 
 Findings of the plan's review
 -----------------------------
@@ -789,3 +790,22 @@ The reviewer also found that OpenROAD builds the CoreSiteDouble rows from our LE
 without ADDITIONAL_SITES, and placed all 16 cells of the block on right pairs that way. The
 block and the README still name the site in ADDITIONAL_SITES, which says what the flow
 relies on.
+
+Corrections to the documents after the two-row cells
+----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix, or why none
+     - covered by
+   * - J1
+     - medium
+     - Margin given without its 2 ns phases, a stale levels table, XOR2's one-lead skew
+       figure, pair rows called unbuilt, ss taken as slowest.
+     - Each statement corrected where read.
+     - the docs, signoff/pending

@@ -111,6 +111,9 @@ which is a complete example.
 Two things a user must know today. The Liberty files have functions, pins and areas but
 no timing arcs yet, so static timing sees no delay through our cells. And the return to
 the spacer is never timed by STA, so a block budgets it from the benches' spacer figure.
+Neither the tt nor the ss figures bound a slow part at 25 C, though. At 1.35 V our cells are
+slower at 25 C than at 125 C, so a slow part at 25 C evaluates later and toggles more slowly
+than the ss figures in `doc/results.rst` say, and a budget taken from them is short there.
 
 Beside any kit cell, at any offset and flip, and stacked on each other across VSS, our
 cells keep the kit's deck clean in rows whose free sites hold fill, as ORFS leaves them.
