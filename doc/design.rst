@@ -418,72 +418,62 @@ own INV1's points, and the specification asks for at least 40 mV.
 The margin belongs to that phase length. The pre-discharge pair pulls X down slowly, so
 the low level after a 1 sits higher and the margin shrinks as the phases get shorter. With
 the study bench's 1 ns phases, inputs through sg13g2_buf_1 and 5 fF on each output rail,
-every cell is under 40 mV at ss and fails the margin row. The margin that
-`doc/results.rst` prints is this bench's, with 2 ns phases, and no bench of ours reads it at
-the specification's 300 MHz. The toggle rate asks only that the output rails swing fully,
-so it does not say that the margin holds at that rate.
+every cell is under 40 mV at ss and fails the margin row. No bench of ours reads the
+margin at the specification's 300 MHz. The toggle rate asks only that the output rails
+swing fully, so it does not say that the margin holds at that rate.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
      - corner
-     - margin_mv
      - low side, high side (mV)
      - lowest high, highest low level of X and X_N (V)
      - INV1 gain -1 points (V)
    * - sdmlp_and2_1
      - tt
-     - 108.4
      - 108.4, 165.8
      - 1.015, 0.529
      - 0.637, 0.849
    * - sdmlp_and2_1
      - ss
-     - 73.0
      - 73.0, 104.8
      - 0.872, 0.512
      - 0.585, 0.767
    * - sdmlp_or2_1
      - tt
-     - 108.6
      - 108.6, 166.3
      - 1.015, 0.529
      - 0.637, 0.849
    * - sdmlp_or2_1
      - ss
-     - 72.5
      - 72.5, 105.2
      - 0.872, 0.513
      - 0.585, 0.767
    * - sdmlp_xor2_1
      - tt
-     - 105.4
      - 105.4, 163.5
      - 1.012, 0.532
      - 0.637, 0.849
    * - sdmlp_xor2_1
      - ss
-     - 69.4
      - 69.4, 102.1
      - 0.869, 0.516
      - 0.585, 0.767
    * - sdmlp_mux2_1
      - tt
-     - 106.9
      - 106.9, 164.7
      - 1.014, 0.530
      - 0.637, 0.849
    * - sdmlp_mux2_1
      - ss
-     - 71.2
      - 71.2, 103.4
      - 0.871, 0.514
      - 0.585, 0.767
 
 These come from the levels benches of the `signoff run` that `make check` ran for
-`doc/results.rst`, which prints the same margins. `signoff sim signoff/bolanes.toml CELL
---corner CORNER` repeats one of them.
+`doc/results.rst`, which prints each margin, the smaller of the two sides. `signoff sim
+signoff/bolanes.toml CELL --corner CORNER` repeats one of them.
 
 The low side sets the margin everywhere. After a 1 the pre-discharge pair leaves X near
 0.53 V at tt, where INV1 starts to switch at 0.64 V. The plan's schematic study gave 119 mV
